@@ -1,0 +1,90 @@
+"""Post script of the division benches: reads the deck's wrdata files in $SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .division import JUDGED_CYCLES, judge_division, settle_cycles, supply_power
+from .waveform import MeasurementError, read_wrdata
+
+DIVISION_FILE = "division.txt"
+START_PATTERN = "start_{state}.txt"
+STATES = ["000", "001", "010", "011", "100", "101", "110", "111"]
+MIN_TAIL_LINE = 0.5    # V on vbt at t = 0; a failed operating point starts the transient from zero
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def check_operating_point(data, name):
+    if data["vbt"][0] < MIN_TAIL_LINE:
+        raise MeasurementError(f"{name}: vbt is {data['vbt'][0]:.3f} V at t = 0, so the operating point failed")
+
+
+def divide(args):
+    if args.amplitude is None:
+        raise MeasurementError("divide needs --amplitude")
+    data = read_wrdata(run_folder() / DIVISION_FILE, ["vsrc", "vpins", "vout", "isupply", "ireference", "vbt"])
+    check_operating_point(data, DIVISION_FILE)
+    time = data["time"]
+    result = judge_division(time, data["vsrc"], data["vout"], args.fin)
+    window = time >= time[-1] - JUDGED_CYCLES / args.fin
+    pins_mv = 1e3 * 0.5 * (np.max(data["vpins"][window]) - np.min(data["vpins"][window]))
+    source_mv = 1e3 * 0.5 * (np.max(data["vsrc"][window]) - np.min(data["vsrc"][window]))
+    if abs(source_mv - 1e3 * args.amplitude) > 0.02 * 1e3 * args.amplitude:
+        raise MeasurementError(f"source amplitude {source_mv:.2f} mV, bench states {1e3 * args.amplitude:g} mV")
+    power = supply_power(time, data["isupply"], data["ireference"], supply_voltage(),
+                         time[-1] - JUDGED_CYCLES / args.fin, time[-1])
+
+    if result.reason:
+        print(f"division fails: {result.reason}")
+    print(f"period_err_pct = {result.period_err_pct:.4f}")
+    print(f"duty_pct = {result.duty_pct:.3f}")
+    print(f"vout_mv = {result.vout_mv:.2f}")
+    print(f"supply_mw = {1e3 * power:.3f}")
+    print(f"vin_pins_mv = {pins_mv:.2f}")
+    print(f"output_periods = {result.periods}")
+
+
+def start(args):
+    worst = None
+    for state in STATES:
+        name = START_PATTERN.format(state=state)
+        data = read_wrdata(run_folder() / name, ["vsrc", "vout", "vbt"])
+        check_operating_point(data, name)
+        cycles = settle_cycles(data["time"], data["vsrc"], data["vout"], args.fin)
+        print(f"state {state} settles after {cycles:.2f} input cycles")
+        worst = cycles if worst is None else max(worst, cycles)
+    print(f"settle_cycles = {worst:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m prescaler_meas.post")
+    parser.add_argument("mode", choices=["divide", "start"])
+    parser.add_argument("--fin", type=float, required=True, help="input frequency in Hz")
+    parser.add_argument("--amplitude", type=float, help="differential source amplitude in V (divide)")
+    args = parser.parse_args(argv)
+    try:
+        {"divide": divide, "start": start}[args.mode](args)
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
