@@ -7,7 +7,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CYCLES = 48
 POINTS_PER_CYCLE = 50
-DELTA_V = 0.23         # latch swing used to force a state
+HIGH_DROP = 0.05       # latch high level below VCC, from the loads' common-mode resistor
+LOW_DROP = 0.24        # latch low level below VCC
 
 DIVISION = {
     "div24": (24e9, 0.100),
@@ -112,8 +113,8 @@ def start_deck(frequency, amplitude):
     ics = []
     for index, (master, slave) in enumerate(FLIP_FLOPS, start=1):
         for positive, negative in (master, slave):
-            ics.append(f".ic v({positive})={{vdd-{DELTA_V}*(1-q{index})}} "
-                       f"v({negative})={{vdd-{DELTA_V}*q{index}}}")
+            ics.append(f".ic v({positive})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*(1-q{index})}} "
+                       f"v({negative})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*q{index}}}")
     runs = ""
     for state in range(8):
         bits = f"{state:03b}"

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and
+worked from the requirement and the plan alone. They worked concrete cases by
+hand (headroom, range, stability and start-up at the worst corner, the ring's
+sequences, CPU time) and reported only faults they could show. A second review
+of the same kind added DR15 to DR19. The table keeps each failing case, the fix
+taken into the design and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - A clock-pair level of VCC/2 + Vbe - 0.3 V puts vfb above a 3.0 V
+       supply at -40 C. An npn buffer cannot reach it, and the latch tails
+       saturate.
+     - serious
+     - vck is about VCC/2 + 0.45 V. vfb is a resistor-fed divider with Vbe
+       diodes and no buffer, and the followers take a small collector
+       resistor.
+     - no_saturation row; bias_levels bench prints vfb_below_vcc_mv
+   * - DR2
+     - Just after an input crossing the off limiter device sees
+       VCC - Vcm across it while the shared emitter is still low, 1.58 to
+       1.74 V at 3.6 V.
+     - serious
+     - vin follows a VCC and Vbe law, the common-mode resistor drop rises
+       with VCC through a bleed, and the tail is degenerated. A cascode is
+       the fallback.
+     - vce_max row at 3.6 V on all four corners; stress bench names the
+       worst device
+   * - DR3
+     - Limiter followers with a small collector drop see 1.6 to 2.0 V.
+     - serious
+     - Follower collector resistor of about the common-mode drop.
+     - vce_max row
+   * - DR4
+     - A ring free-running near 4 GHz is only 2.6 % off in period, so a dead
+       clock path would pass every division row.
+     - serious
+     - Period error is 100 % unless every output period spans exactly six
+       source crossings and every edge keeps its phase to the source within
+       0.1 input periods.
+     - tests/test_division.py (4.1 GHz square against a 24 GHz sine);
+       every division row
+   * - DR5
+     - A model of the latches alone sees the clock about 10 dB from the pins,
+       so it cannot agree with the transistors within 3 dB.
+     - serious
+     - The model carries the limiter, coupling and follower loss, core and
+       output buffer, each from its block bench at the same corner.
+     - model_agreement row (model not built yet, listed in signoff/pending)
+   * - DR6
+     - Any single-level OR or AND of the ring outputs against a reference
+       reduces to D1 = ~Q3, so the 010/101 loop keeps cycling.
+     - serious
+     - M1's track stage is a majority of three equal pairs,
+       D1 = MAJ(Q1, ~Q2, ~Q3).
+     - start_8_states row; latch_margin bench; majority_removed fault
+   * - DR7
+     - One limiting pair gives two to four times more clock at 700 mV than
+       at 40 mV, so a 75 to 100 mV window cannot hold.
+     - serious
+     - Clock budget of 50 mV per side or more at 40 mV in and 150 mV per side
+       or less at 700 mV, with the level plan recomputed at 150 mV.
+     - stress bench prints the clock-pair base swing; div24_40mv row
+   * - DR8
+     - Once the core is drawn, a circuit fault patched into its SPICE alone
+       leaves the drawn core unchanged or breaks LVS, which is no catch.
+     - serious
+     - A core fault patches the schematic and the layout script, and its
+       build reruns the script.
+     - faults check, once the core is drawn (listed in signoff/pending)
+   * - DR9
+     - 186 whole-circuit runs of 90 s each need 35 minutes on 8 cores.
+     - serious
+     - Runs are 48 input cycles, measured on div24 at tt first.
+     - Makefile prints the wall time of each signoff run; README records it
+   * - DR10
+     - vce_max runs at 3.6 V on every corner, and the limiter is worst at
+       -40 C, which the level table did not check.
+     - serious
+     - Level table with 3.0 V at -40 C, 3.6 V at -40 C and 3.6 V at 125 C.
+     - vce_max row on all four corners
+   * - DR11
+     - With the gate removed and 010 forced, no edge qualifies, so settle
+       cycles has no value and the planted fault crashes.
+     - minor
+     - A run that never settles scores its length plus one.
+     - tests/test_division.py (divide-by-2 waveform scores 49)
+   * - DR12
+     - Idle nodes rise further at 4 GHz input, and no bench records VCE
+       there.
+     - minor
+     - A stress sweep at 4, 8 and 16 GHz, recorded as a make target.
+     - not built yet, listed in signoff/pending
+   * - DR13
+     - A one-device input pair has about 4.9 mV sigma of offset at 125 C.
+     - minor
+     - Four separate Nx=1 instances per side.
+     - div24_40mv_mismatch row
+   * - DR14
+     - With re included the limiter reaches about 12 dB, below a 13 dB
+       budget.
+     - minor
+     - 12 dB budget at slow_hot, sized from dV / (2 VT + I re / n).
+     - limiter_gain bench
+   * - DR15
+     - A beta-helper mirror puts two Vbe (1.65 to 1.75 V) across its input
+       device and about 2.6 V across the helper at 3.6 V.
+     - serious
+     - An rppd drop between the helper base and the input collector, and a
+       divider on the helper collector. A bleed on vbt sets the helper
+       current.
+     - vce_max row; bias_levels bench prints the bias devices' worst VCE
+   * - DR16
+     - One vbt line cannot give 0.2 V tail drops in the latches and 0.3 V in
+       the limiter, so the limiter tail would lose a third of its current.
+     - serious
+     - Every tail drops 0.3 V at about the same current density.
+     - bias_levels bench prints a tail current
+   * - DR17
+     - With a split track current, M1 cannot override its hold pair at a
+       balanced clock, so the cold ring stops instead of free-running.
+     - serious
+     - One common tail with three track clock devices against one hold
+       device, so a balanced clock gives the 2:1 vote the hold pair's drive.
+     - core_free bench at slow_cold
+   * - DR18
+     - An output that stops can score as correct division, in period error,
+       settle cycles and chirp slips alike.
+     - serious
+     - Windows are judged in input time. Any gap between output edges, or to
+       the window's ends, longer than six input periods plus tolerance fails,
+       as do fewer than four whole periods.
+     - tests/test_division.py (output that stops, output that sticks)
+   * - DR19
+     - Resistors and Vbe diodes cannot make vin's constant term, and a
+       constant made from the reference current moves with the resistor
+       corner by more than the limiter's margins.
+     - serious
+     - vin follows a law of VCC and Vbe alone, and the five limiter limits
+       are checked at both resistor corners.
+     - vce_max and no_saturation rows on every corner
