@@ -9,7 +9,7 @@ The first core had a symmetric clock pair in every plain latch and three track c
 | tt | 24 mV | divides by 4 (166.7 ps periods) |
 | slow_hot | 40 mV | no clean division (209 to 244 ps periods) |
 
-These were private runs of the schematic core with the bias block and the output buffer.
+These were design runs, outside the committed benches, of the schematic core with the bias block and the output buffer.
 
 ## Cause
 

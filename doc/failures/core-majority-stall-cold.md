@@ -2,7 +2,7 @@
 
 ## What failed
 
-While trimming the free-running frequency we gave M1 three hold clock devices against its three track devices, plus a 51 ohm rsil resistor in each track clock emitter. The ring still ran at 4.5 GHz at tt, but at slow_cold it did not oscillate at all (free_ghz 0 in a private core_free run).
+While trimming the free-running frequency we gave M1 three hold clock devices against its three track devices, plus a 51 ohm rsil resistor in each track clock emitter. The ring still ran at 4.5 GHz at tt, but at slow_cold it did not oscillate at all (free_ghz 0 in a core_free run).
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the first-cut 189 ohm loads, a 24 GHz clock of 147 mV per side at the clock-pair bases gave forward base-collector voltages of 295 mV on the plain track pairs and 326 mV on M1's track pairs at 3.0 V, -40 C with wcs models, against the 300 mV limit. The tails reached 307 to 316 mV. These were private stress runs of the schematic core with the bias block and the output buffer.
+With the first-cut 189 ohm loads, a 24 GHz clock of 147 mV per side at the clock-pair bases gave forward base-collector voltages of 295 mV on the plain track pairs and 326 mV on M1's track pairs at 3.0 V, -40 C with wcs models, against the 300 mV limit. The tails reached 307 to 316 mV. These were stress runs, outside the committed benches, of the schematic core with the bias block and the output buffer.
 
 ## Cause
 

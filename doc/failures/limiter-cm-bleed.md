@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first limiter had a plain 300 ohm common-mode resistor (0.6 V at 2 mA), two 1 mA tails and vin = 0.5 VCC + 0.5 Vbe. With 700 mV in at 24 GHz, the pair device that turns on next reached VCE 1.64 V at 3.6 V, -40 C (wcs) and 1.65 V with bcs, while the on device was already at VBC 249 mV at 3.0 V, -40 C. These were private runs of the schematic with the core as the load.
+The first limiter had a plain 300 ohm common-mode resistor (0.6 V at 2 mA), two 1 mA tails and vin = 0.5 VCC + 0.5 Vbe. With 700 mV in at 24 GHz, the pair device that turns on next reached VCE 1.64 V at 3.6 V, -40 C (wcs) and 1.65 V with bcs, while the on device was already at VBC 249 mV at 3.0 V, -40 C. These were design runs, outside the committed benches, of the schematic with the core as the load.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With six vbt tails and a 43 ohm common-mode resistor, the buffer passed at the four signoff corners and their 3.6 V crossings. A private sweep of the other crossings then gave the output pair VCE 1.524 V at 3.6 V, -40 C with hbt and res at bcs, and 1.453 V at 3.6 V, -40 C typical.
+With six vbt tails and a 43 ohm common-mode resistor, the buffer passed at the four signoff corners and their 3.6 V crossings. A sweep of the other crossings, outside the committed benches, then gave the output pair VCE 1.524 V at 3.6 V, -40 C with hbt and res at bcs, and 1.453 V at 3.6 V, -40 C typical.
 
 ## Cause
 
