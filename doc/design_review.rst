@@ -119,20 +119,26 @@ taken into the design and the test or run that now covers it.
      - An rppd drop between the helper base and the input collector, and a
        divider on the helper collector. A bleed on vbt sets the helper
        current.
-     - vce_max row; bias_levels bench prints the bias devices' worst VCE
+     - bias_devices_vce row (bias_levels at 3.6 V); vce_max row
    * - DR16
      - One vbt line cannot give 0.2 V tail drops in the latches and 0.3 V in
        the limiter, so the limiter tail would lose a third of its current.
      - serious
-     - Every tail drops 0.3 V at about the same current density.
-     - bias_levels bench prints a tail current
+     - Every tail drops about 0.3 V at a similar current density, so one vbt
+       line serves all. The limiter uses four tails of 0.5 mA, whose lower
+       Vbe also keeps its tail VCE down at 3.6 V.
+     - bias_levels bench prints a latch tail current; limiter_swing prints
+       the limiter's swing
    * - DR17
      - With a split track current, M1 cannot override its hold pair at a
        balanced clock, so the cold ring stops instead of free-running.
      - serious
-     - One common tail with three track clock devices against one hold
-       device, so a balanced clock gives the 2:1 vote the hold pair's drive.
-     - core_free bench at slow_cold
+     - One common tail with three track clock devices against two hold
+       devices, so a balanced clock gives the 2:1 vote the same share
+       against the hold pair as a plain latch, whose clock pair is one track
+       device against two hold devices. A trial with three hold devices
+       stopped at slow_cold.
+     - core_free_running row (the ring free-runs at every corner)
    * - DR18
      - An output that stops can score as correct division, in period error,
        settle cycles and chirp slips alike.
@@ -146,6 +152,6 @@ taken into the design and the test or run that now covers it.
        constant made from the reference current moves with the resistor
        corner by more than the limiter's margins.
      - serious
-     - vin follows a law of VCC and Vbe alone, and the five limiter limits
-       are checked at both resistor corners.
+     - vin = 0.5 VCC + 0.5 Vbe from a divider with one Vbe diode, and the
+       five limiter limits are checked at both resistor corners.
      - vce_max and no_saturation rows on every corner
