@@ -5,6 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from netlist import NetlistError, subcircuits  # noqa: E402
+
 HELPER = "xhelper"
 RUN_DECK = "bias_loop.sp"
 RUN_LOG = "bias_loop.log"
@@ -16,23 +20,25 @@ def fail(message):
     sys.exit(1)
 
 
-def subcircuit(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b[^\n]*$", text)
-    if not match:
-        fail(f"no subcircuit {name} in the netlist")
-    return match
+def definitions(text):
+    try:
+        return subcircuits(text)
+    except NetlistError as error:
+        fail(str(error))
 
 
 def broken_bias(text):
     # The copy takes the helper's base out on port loopx and the node that drove it on loopy.
-    match = subcircuit(text, "bias")
-    ports = match.group(1).split()
-    body = match.group(2).split("\n")
-    helpers = [index for index, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == HELPER]
+    found = definitions(text)
+    if "bias" not in found:
+        fail("no subcircuit bias in the netlist")
+    ports, body = found["bias"]
+    body = list(body)
+    helpers = [index for index, line in enumerate(body) if line.split()[0] == HELPER]
     if len(helpers) != 1:
         fail(f"found {len(helpers)} instances named {HELPER} in the bias subcircuit, expected one")
     tokens = body[helpers[0]].split()
-    if len(tokens) < 5 or body[helpers[0] + 1 : helpers[0] + 2] and body[helpers[0] + 1].startswith("+"):
+    if len(tokens) < 5:
         fail(f"cannot read the terminals of {HELPER}: {body[helpers[0]]}")
     driver = tokens[2]
     tokens[2] = "loopx"
@@ -42,8 +48,9 @@ def broken_bias(text):
 
 
 def require(text, names):
-    for name in names:
-        subcircuit(text, name)
+    missing = [name for name in names if name not in definitions(text)]
+    if missing:
+        fail(f"no subcircuit {', '.join(missing)} in the netlist")
 
 
 LOADS = """
