@@ -38,7 +38,7 @@ Two rows of the project's own configuration cover cases of the design review: bi
 
 The stretch benches were also run at the other corners with `signoff sim`, on the schematic. div24_15mv divides everywhere (0.058 % worst, slow_cold). div40_200mv divides at slow_cold and fast_hot but not at slow_hot, where the output period is wrong (100 %).
 
-One whole-circuit run (div24 at tt) takes about 9 s of wall time on one core. A whole CI run on a clean clone took 3 min 46 s on 8 cores, of which `signoff run` took 223 s, including 74 s for the planted fault.
+One whole-circuit run (div24 at tt) takes about 9 s of wall time on one core. Two whole CI runs on a clean clone took 3 min 46 s and 4 min 14 s on 8 cores, of which `signoff run` took 223 s and 250 s, including 74 s and 80 s for the planted fault.
 
 ## Pins
 
