@@ -27,9 +27,8 @@ def definitions(text):
         fail(str(error))
 
 
-def broken_bias(text):
+def broken_bias(found):
     # The copy takes the helper's base out on port loopx and the node that drove it on loopy.
-    found = definitions(text)
     if "bias" not in found:
         fail("no subcircuit bias in the netlist")
     ports, body = found["bias"]
@@ -47,8 +46,8 @@ def broken_bias(text):
     return "\n".join([f".subckt bias_loop {' '.join(ports)} loopx loopy", *body, ".ends bias_loop"])
 
 
-def require(text, names):
-    missing = [name for name in names if name not in definitions(text)]
+def require(found, names):
+    missing = [name for name in names if name not in found]
     if missing:
         fail(f"no subcircuit {', '.join(missing)} in the netlist")
 
@@ -155,13 +154,14 @@ def main():
         fail(f"{missing} is not set; run this bench through signoff")
 
     cells = netlist.read_text()
-    require(cells, ["limiter", "follower", "latch", "latch_fix", "outbuf"])
+    found = definitions(cells)
+    require(found, ["limiter", "follower", "latch", "latch_fix", "outbuf"])
     deck = "\n".join(
         [
             "bias mirror loop gain at the beta-helper",
             f'.include "{header}"',
             cells,
-            broken_bias(cells),
+            broken_bias(found),
             LOADS,
             CONTROL.replace("{result}", RESULT),
         ]
