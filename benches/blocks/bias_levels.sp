@@ -1,5 +1,6 @@
 bias levels with the tails and followers it feeds
 .include ../../spice/bias.spice
+.include ../../spice/limiter.spice
 .include ../../spice/outbuf.spice
 .include ../../spice/divcore.spice
 
@@ -10,29 +11,12 @@ iref vccbias refin dc 200u
 
 xbias vccbias 0 refin vbt vfb vin bias
 
-* LIMITER ESTIMATE
-* Four bases per side through 2k from vin, two 1.0 mA tails with 300 ohm.
-.subckt limiter_est vcc gnd ckp ckn vbt vin
-xrbp vin bp gnd rppd w=1u l=7.5u b=0
-xrbn vin bn gnd rppd w=1u l=7.5u b=0
-xrlp vcc ckn gnd rppd w=4u l=9.1u b=0
-xrln vcc ckp gnd rppd w=4u l=9.1u b=0
-xqp1 ckn bp ce gnd npn13G2 Nx=1
-xqp2 ckn bp ce gnd npn13G2 Nx=1
-xqp3 ckn bp ce gnd npn13G2 Nx=1
-xqp4 ckn bp ce gnd npn13G2 Nx=1
-xqn1 ckp bn ce gnd npn13G2 Nx=1
-xqn2 ckp bn ce gnd npn13G2 Nx=1
-xqn3 ckp bn ce gnd npn13G2 Nx=1
-xqn4 ckp bn ce gnd npn13G2 Nx=1
-xqt1 ce vbt te1 gnd npn13G2 Nx=1
-xqt2 ce vbt te2 gnd npn13G2 Nx=1
-xrt1 te1 gnd gnd rppd w=2u l=2.06u b=0
-xrt2 te2 gnd gnd rppd w=2u l=2.06u b=0
-.ends limiter_est
+* LIMITER ON THE 50 OHM SOURCE
+rsrcp inp 0 50
+rsrcn inn 0 50
 
 * LOADS
-xlim vcc 0 ckp ckn vbt vin limiter_est
+xlim vcc 0 inp inn ckp ckn vbt vin limiter
 xcore vcc 0 ckp ckn qp qn vbt vfb divcore
 xbuf vcc 0 qp qn outp outn vbt vfb outbuf
 rload outp outn 100
