@@ -1,31 +1,89 @@
 """Crossings of a differential signal, with hysteresis."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
+RISING = 1
+FALLING = -1
 
-def crossings(time, signal, hysteresis, rising=True):
-    """Times at which signal crosses zero in one direction, counted with hysteresis.
 
-    A crossing counts only once the signal has been beyond -hysteresis and then
-    reaches +hysteresis (the other way round for falling ones). Its time is the
-    last zero crossing before it reaches the far threshold, linearly interpolated.
+@dataclass
+class Edges:
+    times: np.ndarray            # counted edges, alternating in direction
+    directions: np.ndarray       # RISING or FALLING
+    stray: np.ndarray            # zero crossings that belong to no counted edge
+
+    def rising(self):
+        return self.times[self.directions == RISING]
+
+    def falling(self):
+        return self.times[self.directions == FALLING]
+
+
+def zero_crossings(time, signal):
+    """Every sign change of signal (zero counts as positive), linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(signal, dtype=float)
+    positive = value >= 0
+    index = np.flatnonzero(positive[1:] != positive[:-1])
+    before, after = value[index], value[index + 1]
+    times = time[index] + (time[index + 1] - time[index]) * (-before) / (after - before)
+    directions = np.where(positive[index + 1], RISING, FALLING)
+    return times, directions
+
+
+def find_edges(time, signal, hysteresis):
+    """Edges of signal counted with hysteresis, and the zero crossings left over.
+
+    An edge counts once the signal has left one threshold (+/-hysteresis) and
+    reaches the other. Its time is the last zero crossing on the way. Every other
+    zero crossing in between, and every one in an excursion that returns to the
+    threshold it started from, is stray. At the end of the record a last crossing
+    towards the far threshold may still become an edge, so only the ones before it
+    are stray.
     """
     if hysteresis <= 0:
         raise ValueError("hysteresis must be positive")
-    value = np.asarray(signal, dtype=float) if rising else -np.asarray(signal, dtype=float)
     time = np.asarray(time, dtype=float)
+    value = np.asarray(signal, dtype=float)
+    zero_times, zero_directions = zero_crossings(time, value)
 
-    times = []
-    armed = False
-    last_zero = None
-    for index in range(1, len(value)):
-        before, after = value[index - 1], value[index]
-        if before < 0 <= after:
-            last_zero = time[index - 1] + (time[index] - time[index - 1]) * (-before) / (after - before)
-        if after <= -hysteresis:
-            armed = True
-            last_zero = None
-        elif armed and after >= hysteresis and last_zero is not None:
-            times.append(last_zero)
-            armed = False
-    return np.asarray(times)
+    # threshold hits, in order: +1 at or above +hysteresis, -1 at or below -hysteresis
+    level = np.where(value >= hysteresis, 1, np.where(value <= -hysteresis, -1, 0))
+    hits = np.flatnonzero(level != 0)
+
+    times, directions, stray = [], [], []
+    state = 0
+    pending = []                 # crossings since the last threshold hit
+    next_zero = 0
+    for index in hits:
+        while next_zero < len(zero_times) and zero_times[next_zero] <= time[index]:
+            pending.append(next_zero)
+            next_zero += 1
+        if not pending:
+            state = level[index]
+            continue
+        if state != 0 and level[index] != state:
+            times.append(zero_times[pending[-1]])
+            directions.append(zero_directions[pending[-1]])
+            stray.extend(pending[:-1])
+        else:
+            stray.extend(pending)
+        pending = []
+        state = level[index]
+
+    # end of record
+    pending.extend(range(next_zero, len(zero_times)))
+    if pending and state != 0 and zero_directions[pending[-1]] == -state:
+        pending = pending[:-1]
+    stray.extend(pending)
+
+    return Edges(np.asarray(times, dtype=float), np.asarray(directions, dtype=int),
+                 np.sort(zero_times[np.asarray(stray, dtype=int)]))
+
+
+def crossings(time, signal, hysteresis, rising=True):
+    """Times of the counted edges in one direction."""
+    edges = find_edges(time, signal, hysteresis)
+    return edges.rising() if rising else edges.falling()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from prescaler_meas.edges import crossings
+from prescaler_meas.edges import FALLING, RISING, crossings, find_edges, zero_crossings
 
 FREQUENCY = 24e9
 
@@ -39,6 +39,58 @@ def test_glitch_across_zero_counts_once():
     edges = crossings(time, signal, 0.5)
     assert len(edges) == 1
     assert edges[0] == pytest.approx(1.65, abs=0.02)
+
+
+def test_glitch_leaves_its_other_crossings_stray():
+    time = np.linspace(0, 4, 401)
+    signal = np.interp(time, [0, 1, 1.5, 1.6, 1.7, 3, 4], [-1, -0.1, 0.05, -0.05, 0.05, 1, 1])
+    edges = find_edges(time, signal, 0.5)
+    assert edges.rising() == pytest.approx([1.65], abs=0.02)
+    assert edges.stray == pytest.approx([1.333, 1.55], abs=0.02)
+
+
+def test_runt_inside_hysteresis_is_stray():
+    # high, dips just below zero, high again
+    time = np.linspace(0, 4, 401)
+    signal = np.interp(time, [0, 1, 1.5, 2, 4], [1, 1, -0.02, 1, 1])
+    edges = find_edges(time, signal, 0.05)
+    assert len(edges.times) == 0
+    assert len(edges.stray) == 2
+
+
+def test_runt_beyond_hysteresis_counts_as_two_edges():
+    time = np.linspace(0, 4, 401)
+    signal = np.interp(time, [0, 1, 1.5, 2, 4], [1, 1, -0.2, 1, 1])
+    edges = find_edges(time, signal, 0.05)
+    assert list(edges.directions) == [FALLING, RISING]
+    assert len(edges.stray) == 0
+
+
+def test_last_crossing_on_its_way_is_not_stray():
+    # the record ends just after a fall crosses zero, before it reaches the hysteresis
+    time = np.linspace(0, 2, 201)
+    signal = np.interp(time, [0, 1, 2], [-1, 1, -0.01])
+    edges = find_edges(time, signal, 0.05)
+    assert list(edges.directions) == [RISING]
+    assert len(edges.stray) == 0
+
+
+def test_stray_crossings_before_the_last_one_on_its_way_count():
+    time = np.linspace(0, 3, 301)
+    signal = np.interp(time, [0, 1, 1.5, 2, 2.5, 3], [-1, 1, -0.02, 0.02, 0.03, -0.01])
+    edges = find_edges(time, signal, 0.05)
+    assert list(edges.directions) == [RISING]
+    assert len(edges.stray) == 2
+
+
+def test_edges_alternate_and_use_their_zero_crossings():
+    time = np.linspace(0, 10 / FREQUENCY, 4001)
+    signal = np.sin(2 * np.pi * FREQUENCY * time)
+    edges = find_edges(time, signal, 0.01)
+    assert np.all(edges.directions[1:] == -edges.directions[:-1])
+    zeros, directions = zero_crossings(time, signal)
+    assert np.all(np.isin(edges.times, zeros))
+    assert len(edges.stray) == 0
 
 
 def test_hysteresis_must_be_positive():
