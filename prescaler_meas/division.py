@@ -1,28 +1,28 @@
 """Division figures: period error, duty cycle, amplitude, settle cycles and power.
 
-Input time is the judge. An output period is correct only if it spans exactly
-six rising crossings of the source and its rising edge keeps its phase to the
-source within 0.1 input periods. A run also fails if any gap between output
-edges, or from the window's start to the first edge, or from the last edge to
-the window's end, is longer than six input periods plus that tolerance, so an
-output that stops can never score as correct.
+The source is the judge. Output edges are counted with a fixed hysteresis of a
+few millivolts, and every zero crossing of the output must belong to a counted
+edge. The output is locked when its rising edges keep their phase to the source
+within 0.1 input periods peak to peak over at least ten output periods, so a
+ring free-running a fraction of a percent off f_in / 6 drifts out of the band.
+Only then is each output period counted as round(T_out / T_in), which must be
+six. An output that is not locked scores 100 % period error.
 """
 
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from .edges import crossings
+from .edges import crossings, find_edges
 from .waveform import MeasurementError
 
 RATIO = 6
-PHASE_TOLERANCE = 0.1          # input periods
-JUDGED_CYCLES = 30             # input cycles: four whole output periods at any phase
-MIN_JUDGED_PERIODS = 4
-MIN_SETTLED_PERIODS = 2
-OUTPUT_HYSTERESIS_FLOOR = 0.010
+PHASE_BAND = 0.1               # input periods, peak to peak
+LOCK_PERIODS = 10              # whole output periods that must show lock
+JUDGED_CYCLES = RATIO * (LOCK_PERIODS + 1) + 1   # input cycles, so ten whole periods fit at any phase
+OUTPUT_HYSTERESIS = 0.005      # V
 SOURCE_HYSTERESIS_SHARE = 0.2
-OUTPUT_HYSTERESIS_SHARE = 0.2
+SOURCE_PERIOD_TOLERANCE = 1e-3
 
 
 @dataclass
@@ -35,8 +35,20 @@ class DivisionResult:
     duties: list = field(default_factory=list)
 
 
-def source_edges(time, source, frequency):
-    """Rising crossings of the source, checked against the stated frequency."""
+@dataclass
+class Source:
+    """Rising crossings of the source and a straight-line fit through them."""
+    edges: np.ndarray
+    origin: float
+    period: float
+
+    def phase(self, times):
+        """Position of each time in source periods from the fitted origin."""
+        return (np.asarray(times, dtype=float) - self.origin) / self.period
+
+
+def read_source(time, source, frequency):
+    """Source crossings, checked against the stated frequency."""
     amplitude = 0.5 * (np.max(source) - np.min(source))
     if amplitude <= 0:
         raise MeasurementError("source is flat")
@@ -44,103 +56,101 @@ def source_edges(time, source, frequency):
     if len(edges) < 3:
         raise MeasurementError(f"source has {len(edges)} rising crossings")
     measured = float(np.median(np.diff(edges)))
-    if abs(measured * frequency - 1) > 0.01:
-        raise MeasurementError(f"source period {measured:.4g} s does not match {frequency:.4g} Hz")
-    return edges
+    if abs(measured * frequency - 1) > SOURCE_PERIOD_TOLERANCE:
+        raise MeasurementError(f"source period {measured:.6g} s does not match {frequency:.6g} Hz")
+    count = np.rint((edges - edges[0]) / measured)
+    if np.any(np.diff(count) != 1):
+        raise MeasurementError("source crossings are not one period apart")
+
+    # The source is an ideal sine, so a fit through its crossings gives its phase
+    # before the first crossing too.
+    period, origin = np.polyfit(count, edges, 1)
+    if abs(period * frequency - 1) > SOURCE_PERIOD_TOLERANCE:
+        raise MeasurementError(f"source period {period:.6g} s does not match {frequency:.6g} Hz")
+    return Source(edges, origin, period)
 
 
-def output_hysteresis(output):
-    return max(OUTPUT_HYSTERESIS_FLOOR, OUTPUT_HYSTERESIS_SHARE * 0.5 * (np.max(output) - np.min(output)))
+def phase_spread(phases):
+    """Peak-to-peak spread of phases on the unit circle, in periods."""
+    wrapped = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    if len(wrapped) < 2:
+        return 0.0
+    gaps = np.diff(np.concatenate([wrapped, [wrapped[0] + 1.0]]))
+    return float(1.0 - np.max(gaps))
 
 
-def _phases(edges, source_rising, period):
-    """Each edge's delay after the source crossing before it, in input periods."""
-    index = np.searchsorted(source_rising, edges, side="right") - 1
-    if np.any(index < 0):
-        return None
-    return (edges - source_rising[index]) / period
-
-
-def _circular_spread(phases):
-    """Largest distance of a phase from the circular mean, in periods."""
-    angle = 2 * np.pi * np.asarray(phases)
-    mean = np.angle(np.mean(np.exp(1j * angle)))
-    distance = np.angle(np.exp(1j * (angle - mean))) / (2 * np.pi)
-    return float(np.max(np.abs(distance)))
-
-
-def check_periods(edges, source_rising, period, start, end):
-    """Empty string if every period between edges, and both ends, is correct; else the reason."""
-    limit = (RATIO + PHASE_TOLERANCE) * period
-    if len(edges) == 0:
+def check_lock(rising, stray, source, start, end):
+    """Empty string if the rising edges show lock from start to end; else the reason."""
+    period = source.period
+    if len(rising) == 0:
         return "no output edge"
-    if edges[0] - start > limit:
-        return f"gap of {(edges[0] - start) / period:.2f} input periods before the first edge"
-    if end - edges[-1] > limit:
-        return f"gap of {(end - edges[-1]) / period:.2f} input periods after the last edge"
-    for first, second in zip(edges[:-1], edges[1:]):
-        spanned = np.count_nonzero((source_rising >= first) & (source_rising < second))
-        if spanned != RATIO:
-            return f"period at {first * 1e12:.1f} ps spans {spanned} source periods"
-    phases = _phases(edges, source_rising, period)
-    if phases is None:
-        return "output edge before the first source crossing"
-    spread = _circular_spread(phases)
-    if spread > PHASE_TOLERANCE:
-        return f"edge phase wanders by {spread:.3f} input periods"
+    inside = stray[(stray >= start) & (stray <= end)]
+    if len(inside):
+        return f"zero crossing at {inside[0] * 1e12:.1f} ps belongs to no counted edge"
+    limit = (RATIO + PHASE_BAND) * period
+    if rising[0] - start > limit:
+        return f"gap of {(rising[0] - start) / period:.2f} input periods before the first edge"
+    if end - rising[-1] > limit:
+        return f"gap of {(end - rising[-1]) / period:.2f} input periods after the last edge"
+    if len(rising) - 1 < LOCK_PERIODS:
+        return f"only {len(rising) - 1} whole output periods"
+    spread = phase_spread(source.phase(rising))
+    if spread > PHASE_BAND:
+        return f"edge phase spreads over {spread:.3f} input periods"
+    counts = np.rint(np.diff(rising) / period)
+    wrong = np.flatnonzero(counts != RATIO)
+    if len(wrong):
+        return f"period at {rising[wrong[0]] * 1e12:.1f} ps counts {counts[wrong[0]]:.0f} input periods"
     return ""
 
 
 def judge_division(time, source, output, frequency):
     """Period error, worst duty cycle and amplitude over the last JUDGED_CYCLES input cycles."""
-    period = 1.0 / frequency
+    time = np.asarray(time, dtype=float)
     end = time[-1]
-    start = end - JUDGED_CYCLES * period
+    start = end - JUDGED_CYCLES / frequency
     if start < time[0]:
         raise MeasurementError(f"run is shorter than {JUDGED_CYCLES} input cycles")
-    source_rising = source_edges(time, source, frequency)
+    reference = read_source(time, source, frequency)
+    period = reference.period
 
     window = time >= start
-    hysteresis = output_hysteresis(output[window])
-    rising = crossings(time, output, hysteresis)
-    falling = crossings(time, output, hysteresis, rising=False)
-    edges = rising[(rising >= start) & (rising <= end)]
     vout_mv = 1e3 * 0.5 * (np.max(output[window]) - np.min(output[window]))
+    edges = find_edges(time, output, OUTPUT_HYSTERESIS)
+    rising = edges.rising()
+    rising = rising[(rising >= start) & (rising <= end)]
+    falling = edges.falling()
 
     duties = []
-    for first, second in zip(edges[:-1], edges[1:]):
+    for first, second in zip(rising[:-1], rising[1:]):
         inside = falling[(falling > first) & (falling < second)]
         if len(inside) == 1:
             duties.append(100.0 * (inside[0] - first) / (second - first))
     duty_pct = max(duties, key=lambda duty: abs(duty - 50.0)) if duties else 0.0
 
-    reason = check_periods(edges, source_rising, period, start, end)
-    if not reason and len(edges) - 1 < MIN_JUDGED_PERIODS:
-        reason = f"only {len(edges) - 1} whole output periods in the judged window"
+    periods = max(len(rising) - 1, 0)
+    reason = check_lock(rising, edges.stray, reference, start, end)
     if reason:
-        return DivisionResult(100.0, duty_pct, vout_mv, max(len(edges) - 1, 0), reason, duties)
-    errors = np.abs(np.diff(edges) - RATIO * period) / (RATIO * period)
-    return DivisionResult(float(100.0 * np.max(errors)), duty_pct, vout_mv, len(edges) - 1, "", duties)
+        return DivisionResult(100.0, duty_pct, vout_mv, periods, reason, duties)
+    errors = np.abs(np.diff(rising) - RATIO * period) / (RATIO * period)
+    return DivisionResult(float(100.0 * np.max(errors)), duty_pct, vout_mv, periods, "", duties)
 
 
 def settle_cycles(time, source, output, frequency):
-    """Input cycles from t = 0 to the first output rising edge after which division is correct.
+    """Input cycles from t = 0 to the first output rising edge after which the output is locked.
 
     A run that never settles scores its own length in input cycles plus one.
     """
-    period = 1.0 / frequency
-    length = time[-1] - time[0]
-    never = float(np.floor(length / period + 1e-9) + 1)
-    source_rising = source_edges(time, source, frequency)
-    settled_window = time >= time[-1] - JUDGED_CYCLES * period
-    hysteresis = output_hysteresis(output[settled_window])
-    edges = crossings(time, output, hysteresis)
-    for index, edge in enumerate(edges):
-        tail = edges[index:]
-        if len(tail) - 1 < MIN_SETTLED_PERIODS:
+    time = np.asarray(time, dtype=float)
+    reference = read_source(time, source, frequency)
+    never = float(np.floor((time[-1] - time[0]) * frequency + 1e-9) + 1)
+    edges = find_edges(time, output, OUTPUT_HYSTERESIS)
+    rising = edges.rising()
+    for index, edge in enumerate(rising):
+        if len(rising) - 1 - index < LOCK_PERIODS:
             break
-        if not check_periods(tail, source_rising, period, edge, time[-1]):
-            return float((edge - time[0]) / period)
+        if not check_lock(rising[index:], edges.stray, reference, edge, time[-1]):
+            return float((edge - time[0]) * frequency)
     return never
 
 

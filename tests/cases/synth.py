@@ -33,3 +33,21 @@ def write_wrdata(path, columns):
         handle.write(" ".join(names) + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def edge_train(time, rising, falling, amplitude, rise=2e-12):
+    """A smoothed square through the given edge times; it starts low if the first edge rises."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    first_rises = len(falling) == 0 or (len(rising) and rising[0] < falling[0])
+    level = np.full_like(time, -1.0 if first_rises else 1.0)
+    for edge in rising:
+        level += 1.0 + np.tanh((time - edge) / rise)
+    for edge in falling:
+        level -= 1.0 + np.tanh((time - edge) / rise)
+    return amplitude * level
+
+
+def runt(time, centre, depth, amplitude, width=4e-12):
+    """A dip from +amplitude down to -depth, to add to a waveform that is high at centre."""
+    return -(amplitude + depth) * np.exp(-((time - centre) / width) ** 2)
