@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-CYCLES = 48
+SETTLE_CYCLES = 24     # start row's limit, so a design that meets it is settled before the window
+JUDGED_CYCLES = 67     # judged window of prescaler_meas.division, ten whole output periods at any phase
+CYCLES = SETTLE_CYCLES + JUDGED_CYCLES
 POINTS_PER_CYCLE = 50
 HIGH_DROP = 0.05       # latch high level below VCC, from the loads' common-mode resistor
 LOW_DROP = 0.24        # latch low level below VCC
@@ -19,6 +21,7 @@ DIVISION = {
     "div24_15mv": (24e9, 0.015),
 }
 START = (24e9, 0.100)
+FORCED_STATE = "000"   # division runs start from this valid ring state
 
 # Master and slave outputs of each flip-flop; S3's are the core's output nets.
 FLIP_FLOPS = [
@@ -50,6 +53,10 @@ cload outp outn 50f
 """
 
 DIVISION_CONTROL = """
+* FORCED FLIP-FLOP STATE
+* The symmetric operating point is metastable and can hold the ring for several
+* input cycles, so the run starts from a valid state. start covers the others.
+{ics}
 .control
 set num_threads=1
 set wr_singlescale
@@ -75,7 +82,7 @@ START_CONTROL = """
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(srcp) v(srcn) v(outp) v(outn) v(xdut.vbt)
+save v(srcp) v(srcn) v(outp) v(outn) v(xdut.divp) v(xdut.divn) v(xdut.vbt)
 {runs}.endc
 .end
 """
@@ -87,8 +94,9 @@ reset
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 let vsrc = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
+let vcore = v(xdut.divp) - v(xdut.divn)
 let vbt = v(xdut.vbt)
-wrdata start_{state}.txt vsrc vout vbt
+wrdata start_{state}.txt vsrc vout vcore vbt
 """
 
 
@@ -101,27 +109,32 @@ def timing(frequency):
     return 1 / (frequency * POINTS_PER_CYCLE), CYCLES / frequency
 
 
+def forced_state(bits):
+    """.ic lines that hold every latch of flip-flop k at level bits[k], a digit or a parameter name."""
+    lines = []
+    for bit, (master, slave) in zip(bits, FLIP_FLOPS):
+        for positive, negative in (master, slave):
+            lines.append(f".ic v({positive})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*(1-{bit})}} "
+                         f"v({negative})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*{bit}}}")
+    return "\n".join(lines)
+
+
 def division_deck(name, frequency, amplitude):
     step, stop = timing(frequency)
     return (title(name, frequency, amplitude, "division by 6") + INCLUDE
             + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
-            + DIVISION_CONTROL.format(step=step, stop=stop))
+            + DIVISION_CONTROL.format(ics=forced_state(FORCED_STATE), step=step, stop=stop))
 
 
 def start_deck(frequency, amplitude):
     step, stop = timing(frequency)
-    ics = []
-    for index, (master, slave) in enumerate(FLIP_FLOPS, start=1):
-        for positive, negative in (master, slave):
-            ics.append(f".ic v({positive})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*(1-q{index})}} "
-                       f"v({negative})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*q{index}}}")
     runs = ""
     for state in range(8):
         bits = f"{state:03b}"
         runs += START_RUN.format(q1=bits[0], q2=bits[1], q3=bits[2], state=bits, step=step, stop=stop)
     return (title("start", frequency, amplitude, "settling from each forced flip-flop state") + INCLUDE
             + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
-            + START_CONTROL.format(ics="\n".join(ics), runs=runs))
+            + START_CONTROL.format(ics=forced_state(["q1", "q2", "q3"]), runs=runs))
 
 
 def decks():
