@@ -35,18 +35,22 @@ def check_operating_point(data, name):
         raise MeasurementError(f"{name}: vbt is {data['vbt'][0]:.3f} V at t = 0, so the operating point failed")
 
 
+def check_source(data, window, amplitude):
+    if amplitude is None:
+        raise MeasurementError("the bench needs --amplitude")
+    source_mv = 1e3 * 0.5 * (np.max(data["vsrc"][window]) - np.min(data["vsrc"][window]))
+    if abs(source_mv - 1e3 * amplitude) > 0.02 * 1e3 * amplitude:
+        raise MeasurementError(f"source amplitude {source_mv:.2f} mV, bench states {1e3 * amplitude:g} mV")
+
+
 def divide(args):
-    if args.amplitude is None:
-        raise MeasurementError("divide needs --amplitude")
     data = read_wrdata(run_folder() / DIVISION_FILE, ["vsrc", "vpins", "vout", "isupply", "ireference", "vbt"])
     check_operating_point(data, DIVISION_FILE)
     time = data["time"]
     result = judge_division(time, data["vsrc"], data["vout"], args.fin)
     window = time >= time[-1] - JUDGED_CYCLES / args.fin
+    check_source(data, window, args.amplitude)
     pins_mv = 1e3 * 0.5 * (np.max(data["vpins"][window]) - np.min(data["vpins"][window]))
-    source_mv = 1e3 * 0.5 * (np.max(data["vsrc"][window]) - np.min(data["vsrc"][window]))
-    if abs(source_mv - 1e3 * args.amplitude) > 0.02 * 1e3 * args.amplitude:
-        raise MeasurementError(f"source amplitude {source_mv:.2f} mV, bench states {1e3 * args.amplitude:g} mV")
     power = supply_power(time, data["isupply"], data["ireference"], supply_voltage(),
                          time[-1] - JUDGED_CYCLES / args.fin, time[-1])
 
@@ -61,22 +65,27 @@ def divide(args):
 
 
 def start(args):
-    worst = None
+    worst = {"settle_cycles": None, "core_settle_cycles": None}
     for state in STATES:
         name = START_PATTERN.format(state=state)
-        data = read_wrdata(run_folder() / name, ["vsrc", "vout", "vbt"])
+        data = read_wrdata(run_folder() / name, ["vsrc", "vout", "vcore", "vbt"])
         check_operating_point(data, name)
-        cycles = settle_cycles(data["time"], data["vsrc"], data["vout"], args.fin)
-        print(f"state {state} settles after {cycles:.2f} input cycles")
-        worst = cycles if worst is None else max(worst, cycles)
-    print(f"settle_cycles = {worst:.2f}")
+        check_source(data, slice(None), args.amplitude)
+        pins = settle_cycles(data["time"], data["vsrc"], data["vout"], args.fin)
+        core = settle_cycles(data["time"], data["vsrc"], data["vcore"], args.fin)
+        print(f"state {state} settles after {pins:.2f} input cycles at the pins, {core:.2f} in the core")
+        for figure, cycles in (("settle_cycles", pins), ("core_settle_cycles", core)):
+            if worst[figure] is None or cycles > worst[figure]:
+                worst[figure] = cycles
+    for figure, cycles in worst.items():
+        print(f"{figure} = {cycles:.2f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m prescaler_meas.post")
     parser.add_argument("mode", choices=["divide", "start"])
     parser.add_argument("--fin", type=float, required=True, help="input frequency in Hz")
-    parser.add_argument("--amplitude", type=float, help="differential source amplitude in V (divide)")
+    parser.add_argument("--amplitude", type=float, help="differential source amplitude in V")
     args = parser.parse_args(argv)
     try:
         {"divide": divide, "start": start}[args.mode](args)

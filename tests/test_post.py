@@ -8,7 +8,10 @@ import synth
 FREQUENCY = 24e9
 
 
-def write_division(folder, output_factory, amplitude=0.1, cycles=48, tail_line=1.18):
+CYCLES = 91
+
+
+def write_division(folder, output_factory, amplitude=0.1, cycles=CYCLES, tail_line=1.18):
     time = synth.time_axis(FREQUENCY, cycles)
     source = synth.sine(time, FREQUENCY, amplitude)
     synth.write_wrdata(folder / post.DIVISION_FILE, {
@@ -49,17 +52,63 @@ def test_divide_with_a_wrong_source_amplitude_fails(folder, capsys):
     assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
 
 
-def test_start_prints_the_worst_state_in_either_order(folder, capsys):
-    time = synth.time_axis(FREQUENCY, 48)
-    source = synth.sine(time, FREQUENCY, 0.1)
-    for index, state in enumerate(post.STATES):
-        late = 12.3 if index in (2, 6) else 0.0
-        output = np.where(time * FREQUENCY < late, synth.divider_output(time, FREQUENCY, ratio=2),
-                          synth.divider_output(time, FREQUENCY))
-        synth.write_wrdata(folder / post.START_PATTERN.format(state=state),
-                           {"time": time, "vsrc": source, "vout": output, "vbt": np.full_like(time, 1.18)})
-    assert post.main(["start", "--fin", "24e9"]) == 0
-    assert figures(capsys.readouterr().out)["settle_cycles"] == pytest.approx(12.3, abs=0.05)
+def late_divider(time, change):
+    """Divide by 2 until change input cycles, then by 6."""
+    return np.where(time * FREQUENCY < change, synth.divider_output(time, FREQUENCY, ratio=2),
+                    synth.divider_output(time, FREQUENCY))
+
+
+def write_start(folder, pins, core, amplitude=0.1):
+    time = synth.time_axis(FREQUENCY, CYCLES)
+    source = synth.sine(time, FREQUENCY, amplitude)
+    for state in post.STATES:
+        synth.write_wrdata(folder / post.START_PATTERN.format(state=state), {
+            "time": time, "vsrc": source, "vout": late_divider(time, pins.get(state, 0.0)),
+            "vcore": late_divider(time, core.get(state, 0.0)), "vbt": np.full_like(time, 1.18)})
+
+
+@pytest.mark.parametrize("pins, core", [({"010": 12.3, "110": 18.3}, {"001": 6.3, "101": 3.3}),
+                                        ({"010": 18.3, "110": 12.3}, {"001": 3.3, "101": 6.3})])
+def test_start_prints_the_worst_state_in_either_order(folder, capsys, pins, core):
+    write_start(folder, pins, core)
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_cycles"] == pytest.approx(18.3, abs=0.05)
+    assert values["core_settle_cycles"] == pytest.approx(6.3, abs=0.05)
+
+
+def test_start_that_never_settles_scores_its_length_plus_one(folder, capsys):
+    write_start(folder, {"101": CYCLES}, {"101": CYCLES})
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_cycles"] == CYCLES + 1
+    assert values["core_settle_cycles"] == CYCLES + 1
+
+
+def test_start_with_a_garbled_state_fails(folder, capsys):
+    write_start(folder, {}, {})
+    path = folder / post.START_PATTERN.format(state="011")
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert "start_011.txt:201" in capsys.readouterr().err
+
+
+def test_start_without_the_core_output_fails(folder, capsys):
+    time = synth.time_axis(FREQUENCY, CYCLES)
+    for state in post.STATES:
+        synth.write_wrdata(folder / post.START_PATTERN.format(state=state), {
+            "time": time, "vsrc": synth.sine(time, FREQUENCY, 0.1), "vout": synth.divider_output(time, FREQUENCY),
+            "vbt": np.full_like(time, 1.18)})
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert "no column vcore" in capsys.readouterr().err
+
+
+def test_division_run_cut_short_fails(folder, capsys):
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), cycles=40)
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert "shorter" in capsys.readouterr().err
 
 
 def test_divide_after_a_failed_operating_point_fails(folder, capsys):
@@ -69,4 +118,7 @@ def test_divide_after_a_failed_operating_point_fails(folder, capsys):
 
 
 def test_start_with_a_state_missing_fails(folder, capsys):
-    assert post.main(["start", "--fin", "24e9"]) == 1
+    write_start(folder, {}, {})
+    (folder / post.START_PATTERN.format(state="110")).unlink()
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert "no such file" in capsys.readouterr().err
