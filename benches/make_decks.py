@@ -11,6 +11,7 @@ CYCLES = SETTLE_CYCLES + JUDGED_CYCLES
 POINTS_PER_CYCLE = 50
 HIGH_DROP = 0.05       # latch high level below VCC, from the loads' common-mode resistor
 LOW_DROP = 0.24        # latch low level below VCC
+DIVISION_SPLIT = 0.04  # V between the forced outputs of each latch in the division runs
 
 DIVISION = {
     "div24": (24e9, 0.100),
@@ -55,7 +56,10 @@ cload outp outn 50f
 DIVISION_CONTROL = """
 * FORCED FLIP-FLOP STATE
 * The symmetric operating point is metastable and can hold the ring for several
-* input cycles, so the run starts from a valid state. start covers the others.
+* input cycles, so the run starts from a valid state. Each latch's outputs are
+* forced only {split:g} mV apart about mid-swing, which decides the state without
+* charging the output buffer's coupling to one side. start covers every state at
+* full swing.
 {ics}
 .control
 set num_threads=1
@@ -109,21 +113,27 @@ def timing(frequency):
     return 1 / (frequency * POINTS_PER_CYCLE), CYCLES / frequency
 
 
-def forced_state(bits):
-    """.ic lines that hold every latch of flip-flop k at level bits[k], a digit or a parameter name."""
+def forced_state(bits, high=HIGH_DROP, low=LOW_DROP):
+    """.ic lines that hold every latch of flip-flop k at level bits[k], a digit or a parameter name.
+
+    high and low are the forced output levels below VCC.
+    """
     lines = []
     for bit, (master, slave) in zip(bits, FLIP_FLOPS):
         for positive, negative in (master, slave):
-            lines.append(f".ic v({positive})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*(1-{bit})}} "
-                         f"v({negative})={{vdd-{HIGH_DROP}-{LOW_DROP - HIGH_DROP:.2f}*{bit}}}")
+            lines.append(f".ic v({positive})={{vdd-{high:g}-{low - high:.2f}*(1-{bit})}} "
+                         f"v({negative})={{vdd-{high:g}-{low - high:.2f}*{bit}}}")
     return "\n".join(lines)
 
 
 def division_deck(name, frequency, amplitude):
     step, stop = timing(frequency)
+    middle = (HIGH_DROP + LOW_DROP) / 2
     return (title(name, frequency, amplitude, "division by 6") + INCLUDE
             + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
-            + DIVISION_CONTROL.format(ics=forced_state(FORCED_STATE), step=step, stop=stop))
+            + DIVISION_CONTROL.format(ics=forced_state(FORCED_STATE, middle - DIVISION_SPLIT / 2,
+                                                       middle + DIVISION_SPLIT / 2),
+                                      split=1e3 * DIVISION_SPLIT, step=step, stop=stop))
 
 
 def start_deck(frequency, amplitude):
