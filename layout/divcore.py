@@ -27,10 +27,12 @@ def main():
     cell, pins["follower"] = follower.draw(library, sizes["follower"])
     PINS.parent.mkdir(parents=True, exist_ok=True)
     PINS.write_text(json.dumps(pins, indent=1))
-    cell, pins["latch"] = latch.draw(library, sizes["latch"])
+    for name in ("latch", "latch_fix"):
+        cell, pins[name] = latch.draw(library, sizes[name], name)
     PINS.write_text(json.dumps(pins, indent=1))
     library.write(OUT.with_name("follower.gds"), "follower")
     library.write(OUT.with_name("latch.gds"), "latch")
+    library.write(OUT.with_name("latch_fix.gds"), "latch_fix")
 
 
 if __name__ == "__main__":
