@@ -13,7 +13,9 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from geometry import TEXT   # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from geometry import TEXT                     # noqa: E402
+from netlist import source_with_includes      # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "layout" / "check"
@@ -55,10 +57,10 @@ parasitics = "c"
 
 
 def schematic(cell):
-    """The cell's subcircuit with its ideal capacitors left out, since LVS refuses ideal elements."""
-    text = (ROOT / "spice" / f"{cell}.spice").read_text()
+    """The cell's subcircuit and its children, with ideal capacitors left out, since LVS refuses them."""
+    text = source_with_includes(ROOT / "spice" / f"{cell}.spice")
     kept = [line for line in text.splitlines() if not re.match(r"\s*c\w*\s", line, re.IGNORECASE)]
-    return "\n".join(line for line in kept if not line.lower().startswith(".include")) + "\n"
+    return "\n".join(kept) + "\n"
 
 
 def main():
@@ -72,8 +74,8 @@ def main():
     cells = {item.name: item for item in library.cells}
     if cell not in cells:
         sys.exit(f"{source} has no cell {cell}")
-    pins = json.loads(PINS.read_text()).get(cell)
-    if not pins:
+    pins = json.loads(PINS.read_text()).get(cell, {}) if cell != "divcore" else {}
+    if not pins and cell != "divcore":
         sys.exit(f"{PINS} lists no pins of {cell}")
     top = cells[cell].copy(cell)
     for port, (layer, x, y) in pins.items():

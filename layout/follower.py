@@ -1,108 +1,87 @@
-"""Clock follower pair: two coupling caps, base bias resistors, emitter followers and pull-downs.
+"""Clock follower pair: coupling caps, base bias resistors, emitter followers and pull-downs.
 
 The p half sits at x > 0 and the n half is its mirror image, so both sides see the same wiring.
+The caps sit above the devices. Each emitter rises on Metal2 below the clock line that runs
+straight up to the master's clock track and down to the slave's, and the core joins the two
+halfway between those tracks.
 """
 
-from geometry import device_name, via_stack_name
+from geometry import Npn, Resistor, device_name, via_stack_name
 
-NPN_HALF_WIDTH = 3.35
-NPN_TOP = 3.78
-NPN_BOTTOM = -3.33
-COLLECTOR_Y = 1.13
-BASE_Y = -1.14
-GAP = 1.0            # between device outlines of different kinds
-
-
-def resistor(kind, values):
-    return device_name(kind, values["w"], values["l"])
-
-
-def contacts(library, name):
-    """x centre, bottom contact y and top contact y of a vertical resistor placed at its origin."""
-    x0, y0, x1, y1 = library.bbox(name)
-    if name.startswith("rppd"):
-        return (x0 + x1) / 2, y0 + 0.33, y1 - 0.33
-    return (x0 + x1) / 2, y0 + 0.33, y1 - 0.33
+DEVICE_X = 4.65              # follower centre, and the clock line through its emitter
+PULL_X = 9.4                 # pull-down resistors
+BIAS_X = 11.3                # base bias resistors
+LINK_X = 8.3                 # Metal1 from the top-plate stack down to the base
+RISER_TOP = 5.0              # emitter risers end here
+STUB = 0.3
 
 
 def draw(library, sizes, name="follower"):
     cell = library.new(name)
     pins = {}
-    cap = resistor("cap_cmim", sizes["xcp"][1])
-    bias = resistor("rppd", sizes["xrbp"][1])
-    collector = resistor("rppd", sizes["xrc"][1])
-    pull = resistor("rppd", sizes["xrep"][1])
 
-    device_x = GAP / 2 + NPN_HALF_WIDTH + 0.8
-    pull_x0, _, pull_x1, pull_top = library.bbox(pull)
-    bias_x0, _, bias_x1, bias_top = library.bbox(bias)
-    pull_origin = device_x + NPN_HALF_WIDTH + GAP - pull_x0
-    bias_origin = pull_origin + pull_x1 + 1.6 - bias_x0
+    def device(instance):
+        kind, values, _ = sizes[instance]
+        return device_name(kind, values["w"], values["l"])
+
+    cap = device("xcp")
+    bias = device("xrbp")
+    collector = device("xrc")
+    pull = device("xrep")
+
+    cap_x0, cap_y0, cap_x1, cap_y1 = library.bbox(cap)
+    cap_bottom = 9.68                                  # bottom plate edge
+    stack_y = cap_bottom - 0.68                        # top-plate stack just below the bottom plate
+    bias_probe = Resistor.measure(library, bias)
+    pull_probe = Resistor.measure(library, pull)
+    pull_body = -3.5
+    bias_body = pull_body
+    rail_y = pull_body + pull_probe["low"] - 0.7
+    vfb_y = bias_body + bias_probe["low"]
 
     for side in (1, -1):
         port = "p" if side > 0 else "n"
-        x = side * device_x
+        x = side * DEVICE_X
+        npn = Npn(cell, x, 0)
 
-        # FOLLOWER DEVICE
-        cell.place("npn13G2", x, 0)
+        # emitter: Metal2 riser, which the core extends to its clock line, and over to the pull-down
+        pull_res = Resistor(cell, pull, side * PULL_X, pull_body)
+        cell.wire("m2", [(x, 0), (x, RISER_TOP), (side * PULL_X, RISER_TOP), pull_res.top], STUB)
+        pins["o" + port] = ("m2", x, RISER_TOP)
+        cell.via(*pull_res.top, "m1", "m2")
+        cell.wire("m1", [pull_res.bottom, (side * PULL_X, rail_y)], STUB)
 
-        # PULL-DOWN, emitter to gnd
-        origin_x = side * pull_origin if side > 0 else -pull_origin - (pull_x1 + pull_x0)
-        pull_centre = origin_x + (pull_x0 + pull_x1) / 2
-        pull_bottom = -13.0
-        pull_origin_y = pull_bottom - library.bbox(pull)[1]
-        cell.place(pull, origin_x, pull_origin_y)
-        top_contact = pull_origin_y + pull_top - 0.33
-        bottom_contact = pull_origin_y + library.bbox(pull)[1] + 0.33
-        cell.wire("m2", [(x, 0), (pull_centre, 0), (pull_centre, top_contact)])
-        cell.via(pull_centre, top_contact, "m1", "m2")
-        cell.wire("m1", [(pull_centre, bottom_contact), (pull_centre, -14.0)], 0.4)
-        cell.via(x, 0, "m2", "m4")
-        pins["o" + port] = ("m4", x, 0)
+        # base bias from vfb, and the top plate's stack above it
+        bias_res = Resistor(cell, bias, side * BIAS_X, bias_body)
+        cell.place(via_stack_name("tm1"), side * BIAS_X, stack_y)
+        cell.wire("m1", [(side * BIAS_X, stack_y), bias_res.top], STUB)
+        cell.wire("m1", [(side * BIAS_X, stack_y), (side * LINK_X, stack_y), (side * LINK_X, Npn.BASE),
+                         (x, Npn.BASE)], STUB)
+        cell.via(*bias_res.bottom, "m1", "m2")
 
-        # BASE BIAS from vfb
-        origin_x = side * bias_origin if side > 0 else -bias_origin - (bias_x1 + bias_x0)
-        bias_centre = origin_x + (bias_x0 + bias_x1) / 2
-        bias_origin_y = -2.0 - bias_top + 0.33
-        cell.place(bias, origin_x, bias_origin_y)
-        bias_upper = bias_origin_y + bias_top - 0.33
-        bias_lower = bias_origin_y + library.bbox(bias)[1] + 0.33
-        cell.via(bias_centre, bias_lower, "m1", "m2")
-        cell.wire("m2", [(bias_centre, bias_lower), (0, bias_lower)])
+        # coupling cap, bottom plate on the clock input, top plate down to the stack
+        origin_x = side * (0.5 - cap_x0) if side > 0 else -0.5 - cap_x1
+        origin_y = cap_bottom - cap_y0
+        cell.place(cap, origin_x, origin_y)
+        cell.rect("tm1", side * BIAS_X - 0.82, stack_y - 0.82, side * BIAS_X + 0.82, origin_y + 1.5)
+        pins["i" + port] = ("m5", origin_x + (cap_x0 + cap_x1) / 2, origin_y + (cap_y0 + cap_y1) / 2)
 
-        # COUPLING CAP, bottom plate on the clock input
-        cap_x0, cap_y0, cap_x1, cap_y1 = library.bbox(cap)
-        cap_origin_x = side * (GAP / 2 - cap_x0) if side > 0 else -(GAP / 2) - cap_x1
-        cap_origin_y = NPN_TOP + 6.5
-        cell.place(cap, cap_origin_x, cap_origin_y)
-        plate_x = cap_origin_x + (cap_x0 + cap_x1) / 2
-        pins["i" + port] = ("m5", plate_x, cap_origin_y + (cap_y0 + cap_y1) / 2)
-
-        # top plate out past the bottom plate's edge, down to the base and the bias resistor
-        stack_x = bias_centre
-        stack_y = cap_origin_y + 2.0
-        edge = cap_origin_x + cap_x1 if side > 0 else cap_origin_x + cap_x0
-        cell.rect("tm1", edge - side * 1.5, stack_y - 0.82, stack_x + side * 0.82, stack_y + 0.82)
-        cell.place(via_stack_name("tm1"), stack_x, stack_y)
-        cell.wire("m1", [(stack_x, stack_y), (stack_x, bias_upper)], 0.3)
-        cell.wire("m1", [(stack_x, BASE_Y), (x, BASE_Y)], 0.24)
-
-        # collector up to the shared collector resistor
-        cell.wire("m1", [(x, COLLECTOR_Y), (x, NPN_TOP + 0.8), (0, NPN_TOP + 0.8)], 0.3)
+        # collector over to the shared collector resistor
+        cell.wire("m1", [npn.c, (x, Npn.TOP + 0.8), (0, Npn.TOP + 0.8)], STUB)
 
     # SHARED COLLECTOR RESISTOR
-    rc_x0, rc_y0, rc_x1, rc_y1 = library.bbox(collector)
-    rc_origin_x = -(rc_x0 + rc_x1) / 2
-    rc_origin_y = NPN_TOP + 1.6 - rc_y0
-    cell.place(collector, rc_origin_x, rc_origin_y)
-    cell.wire("m1", [(0, NPN_TOP + 0.8), (0, rc_origin_y + rc_y0 + 0.33)], 0.3)
-    vcc_y = rc_origin_y + rc_y1 - 0.33
-    cell.via(0, vcc_y, "m1", "m4")
-    pins["vcc"] = ("m4", 0, vcc_y)
+    rc_probe = Resistor.measure(library, collector)
+    rc = Resistor(cell, collector, 0, Npn.TOP + 1.4 - rc_probe["low"] + 0.0)
+    cell.wire("m1", [(0, Npn.TOP + 0.8), rc.bottom], STUB)
+    cell.via(*rc.top, "m1", "m4")
+    pins["vcc"] = ("m4", *rc.top)
 
-    # VFB AND GND
-    pins["vfb"] = ("m2", 0, bias_lower)
-    cell.wire("m1", [(-bias_origin - 2, -14.0), (bias_origin + 2, -14.0)], 0.4)
-    cell.place("ptap1", -0.39, -14.39)
-    pins["gnd"] = ("m1", 0, -14.0)
+    # VFB AND GND, off the centre line so that the vcc line can pass
+    cell.wire("m2", [(-BIAS_X, vfb_y), (BIAS_X, vfb_y)], STUB)
+    cell.via(1.5, vfb_y, "m2", "m4")
+    pins["vfb"] = ("m4", 1.5, vfb_y)
+    cell.wire("m1", [(-PULL_X - 0.5, rail_y), (PULL_X + 0.5, rail_y)], 0.4)
+    cell.place("ptap1", -0.39, rail_y - 0.39)
+    cell.via(-1.5, rail_y, "m1", "m4")
+    pins["gnd"] = ("m4", -1.5, rail_y)
     return cell, pins

@@ -81,7 +81,7 @@ def clock_order(clocks, row_emitters):
     return hold[:half] + track_clocks + hold[half:]
 
 
-def draw(library, sizes, name):
+def draw(library, sizes, name, clock_span=0.0):
     cell = library.new(name)
     pins = {}
     devices = roles(sizes)
@@ -170,7 +170,7 @@ def draw(library, sizes, name):
         track(cell, ect_y[emitter], xs)
     for base in ("ckp", "ckn"):
         y = ckp_y if base == "ckp" else ckn_y
-        track(cell, y, ck_xs[base])
+        track(cell, y, ck_xs[base] + [-clock_span, clock_span])
         cell.via(ck_xs[base][0], y, "m3", "m4")
         pins[base] = ("m4", ck_xs[base][0], y)
 
@@ -198,7 +198,9 @@ def draw(library, sizes, name):
                     emitter_xs[emitter].append(drop)
                 base = pair["qn" if side < 0 else "qp"]
                 if base not in ("qp", "qn"):
-                    pin_x = x + side * 0.5
+                    # upper rows put their pins on the inner side of the base strip: the outer pins stay clear
+                    # of row 0's, the inner ones of the clock lines
+                    pin_x = x + side * 0.5 if index == 0 else x - side * 0.5
                     cell.wire("m1", [(pin_x, npn.b[1]), (pin_x, y_row - 2.6)], STUB)
                     cell.via(pin_x, y_row - 2.6, "m1", "m4")
                     pins[base] = ("m4", pin_x, y_row - 2.6)
