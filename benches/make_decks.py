@@ -34,7 +34,7 @@ CIRCUIT = """
 * The reference current comes from its own source so that supply power can add it once.
 vcc vcc 0 {{vdd}}
 vref refsupply 0 {{vdd}}
-iref refsupply iref dc 200u
+iref refsupply iref dc {iref}
 
 * SOURCE, 50 OHM PER SIDE
 vsrcp srcp 0 dc 0 sin(0 {half:g} {frequency:g} 0 0 0)
@@ -104,7 +104,7 @@ def timing(frequency):
 def division_deck(name, frequency, amplitude):
     step, stop = timing(frequency)
     return (title(name, frequency, amplitude, "division by 6") + INCLUDE
-            + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
+            + CIRCUIT.format(half=amplitude / 2, frequency=frequency, iref="200u")
             + DIVISION_CONTROL.format(step=step, stop=stop))
 
 
@@ -120,7 +120,7 @@ def start_deck(frequency, amplitude):
         bits = f"{state:03b}"
         runs += START_RUN.format(q1=bits[0], q2=bits[1], q3=bits[2], state=bits, step=step, stop=stop)
     return (title("start", frequency, amplitude, "settling from each forced flip-flop state") + INCLUDE
-            + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
+            + CIRCUIT.format(half=amplitude / 2, frequency=frequency, iref="200u")
             + START_CONTROL.format(ics="\n".join(ics), runs=runs))
 
 

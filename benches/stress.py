@@ -2,6 +2,7 @@
 """Stress bench: largest VCE and forward VBC of every npn13G2 over a 24 GHz, 700 mV run."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,7 @@ AMPLITUDE = 0.7
 TOP_LINE = "xdut vcc 0 inp inn outp outn iref prescaler"
 CLOCK_BASES = [f"xdut.xcore.k{index}{side}" for index in (1, 2, 3) for side in "pn"]
 RESULTS = "stress.txt"
+REFERENCE_DEFAULT = "200u"
 
 
 def environment(name):
@@ -29,7 +31,15 @@ def environment(name):
     return value
 
 
-def deck(header, netlist_text, nodes, step, stop):
+def reference_current():
+    # signoff sets SIGNOFF_IREF from a row's at; every other run takes the nominal reference
+    value = os.environ.get("SIGNOFF_IREF", "").strip() or REFERENCE_DEFAULT
+    if not re.fullmatch(r"\d+(\.\d*)?(e-?\d+)?u?", value, re.IGNORECASE):
+        raise MeasurementError(f"cannot read the reference current {value!r}")
+    return value
+
+
+def deck(header, netlist_text, nodes, step, stop, iref):
     columns = " ".join(f"v({node})" for node in nodes)
     names = " ".join(f"n{index}" for index in range(len(nodes)))
     lets = "\n".join(f"let n{index} = v({node})" for index, node in enumerate(nodes))
@@ -37,7 +47,7 @@ def deck(header, netlist_text, nodes, step, stop):
             f".include {header}\n"
             f"{netlist_text}\n"
             f"{levels_above(netlist_text, ROOT / 'spice' / 'prescaler.spice')}\n"
-            + make_decks.CIRCUIT.format(half=AMPLITUDE / 2, frequency=FREQUENCY)
+            + make_decks.CIRCUIT.format(half=AMPLITUDE / 2, frequency=FREQUENCY, iref=iref)
             + f"""
 .control
 set num_threads=1
@@ -65,8 +75,9 @@ def main():
     nodes = sorted({node for _, ports in found for key, node in ports.items() if key != "bn" and node != "0"}
                    | set(CLOCK_BASES))
 
+    iref = reference_current()
     step, stop = make_decks.timing(FREQUENCY)
-    (folder / "stress.sp").write_text(deck(header, netlist_text, nodes, step, stop))
+    (folder / "stress.sp").write_text(deck(header, netlist_text, nodes, step, stop, iref))
     result = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "stress.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -86,7 +97,7 @@ def main():
         print(f"VCE {vce[path]:.3f} V on {path}")
     for path in sorted(vbc, key=vbc.get, reverse=True)[:5]:
         print(f"forward VBC {1e3 * vbc[path]:.1f} mV on {path}")
-    print(f"worst VCE on {worst_vce}, worst VBC on {worst_vbc}, {len(found)} devices")
+    print(f"worst VCE on {worst_vce}, worst VBC on {worst_vbc}, {len(found)} devices, iref {iref}")
 
     window = data["time"] >= data["time"][-1] - make_decks.CYCLES / 2 / FREQUENCY
     swings = [0.5 * (np.max(voltage[node][window]) - np.min(voltage[node][window])) for node in CLOCK_BASES]
