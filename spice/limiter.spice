@@ -38,13 +38,19 @@ xrlp top cp gnd rsil w=1u l=20.5u b=0  $ 150 ohm at 27 C, dV 0.30 V at 2 mA
 xrln top cn gnd rsil w=1u l=20.5u b=0
 
 * COMMON-MODE DROP
-* The pair's collectors must follow vin, which rises half as fast as VCC. The bleed through
-* two diodes makes the drop rise from 0.60 V at 3.0 V to 0.80 V at 3.6 V (-40 C). A plain
-* resistor to ground cannot give that slope from a 0.6 V start.
-xrcm vcc top gnd rppd w=2.5u l=0.67u b=0  $ 97 ohm
-xqd1 top top d1 gnd npn13G2 Nx=1
-xqd2 d1 d1 d2 gnd npn13G2 Nx=1
-xrbleed d2 gnd gnd rppd w=2u l=1.1u b=0  $ 177 ohm, 2.3 mA at 3.0 V, -40 C and 3.5 mA at 3.3 V, 27 C
+* The pair's collectors must follow vin, which rises half as fast as VCC. The tail and follower
+* currents alone drop 0.59 V at 3.0 V, -40 C (wcs). A bleed that starts near 2.5 Vbe adds the
+* slope, 0.59 V to 0.80 V from 3.0 V to 3.6 V at -40 C, for 1.2 mA at 3.3 V, 27 C.
+xrcm vcc top gnd rppd w=2.5u l=1.08u b=0  $ 140 ohm
+xrbl top bl1 gnd rppd w=2u l=1.6u b=0  $ 242 ohm
+* Two Vbe multipliers of 1.32 each keep every device under VCE 1.25 V, where one multiplier
+* of 2.6 would see 2.4 V at -40 C.
+xqm1 bl1 bm1 bl2 gnd npn13G2 Nx=1
+xrma1 bl1 bm1 gnd rppd w=1u l=3.6u b=0
+xrmb1 bm1 bl2 gnd rppd w=1u l=12u b=0
+xqm2 bl2 bm2 gnd gnd npn13G2 Nx=1
+xrma2 bl2 bm2 gnd rppd w=1u l=3.6u b=0
+xrmb2 bm2 gnd gnd rppd w=1u l=12u b=0
 xcdec top vcc cap_cmim w=20u l=20u  $ 600 fF keeps top still at the input crossings
 cbdec vcc gnd 12f  $ bottom plate estimate
 

@@ -22,7 +22,7 @@ xcore vcc 0 ckp ckn qp qn vbt vfb divcore
 .control
 set num_threads=1
 save v(inp) v(inn) v(ckp) v(ckn) v(xcore.k1p) v(xcore.k1n) v(vbt)
-+ v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.e) v(xdut.top) v(xdut.d1) v(xdut.d2)
++ v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.e) v(xdut.top) v(xdut.bl1) v(xdut.bm1) v(xdut.bl2) v(xdut.bm2)
 + v(xdut.et1) v(xdut.et2) v(xdut.et3) v(xdut.et4)
 
 * 48 input cycles; swings are read over the last 24
@@ -161,17 +161,27 @@ if vbc > vbc_max_mv
   set vbc_device = xdut.xqfn1-xqfn2
 end
 
-* diodes have VBC = 0 by construction
-let vce = vecmax(v(xdut.top) - v(xdut.d1))
+* bleed multipliers
+let vce = vecmax(v(xdut.bl1) - v(xdut.bl2))
+let vbc = 1000*vecmax(v(xdut.bm1) - v(xdut.bl1))
 if vce > vce_max_v
   let vce_max_v = vce
-  set vce_device = xdut.xqd1
+  set vce_device = xdut.xqm1
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xqm1
 end
 
-let vce = vecmax(v(xdut.d1) - v(xdut.d2))
+let vce = vecmax(v(xdut.bl2))
+let vbc = 1000*vecmax(v(xdut.bm2) - v(xdut.bl2))
 if vce > vce_max_v
   let vce_max_v = vce
-  set vce_device = xdut.xqd2
+  set vce_device = xdut.xqm2
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xqm2
 end
 
 echo vce_max_v = $&vce_max_v
