@@ -57,8 +57,11 @@ Whole circuit (schematic):
 | start, worst of eight states | `signoff sim signoff/prescaler.toml start --corner slow_hot` | 9.35 input cycles (4.48 to 9.35) |
 | start | `--corner slow_cold` | 9.22 input cycles |
 | start | `--corner tt` | 6.25 input cycles |
+| start | `--corner fast_hot` | 6.18 input cycles |
 | div24 amplitude | `signoff sim signoff/prescaler.toml div24 --corner slow_hot` | 203.9 mV |
 | div24 amplitude and power | `--corner tt` | 236.7 mV, 88.65 mW |
+| div24 amplitude | `--corner slow_cold` | 249.7 mV, duty 49.98 % |
+| div24 amplitude | `--corner fast_hot` | 200.5 mV, duty 49.95 % |
 | stress, buffer devices | `signoff sim signoff/prescaler.toml stress --corner slow_cold,fast_hot` | tail VBC 239.5 mV at 3.0 V, -40 C (slow_cold), pair VCE 1.396 V at 3.6 V (fast_hot) |
 
 The coupled buffer took 13.5 to 20.8 cycles from the forced states at slow_hot. The core itself settles in 1.1 to 6.1 cycles, and an output rising edge comes once in six input cycles, so 9.35 cycles is the core's settling plus at most one output period.
@@ -79,7 +82,7 @@ The followers copy the input from the first edge (e1p steps 221 mV and e2p 205 m
 
 ## Margins
 
-- Amplitude at slow_hot is 203.9 mV in div24, only 4 mV over the 200 mV aim and 54 mV over the 150 mV row. It is the buffer's smallest margin, and drawn wiring on the core output will take some of it.
+- Amplitude in div24 is 200.5 mV at fast_hot and 203.9 mV at slow_hot, at the 200 mV aim and 50 mV over the 150 mV row. It is the buffer's smallest margin. The block bench gives 236 mV at fast_hot, so the core's own output at bcs and 125 C is smaller than the bench's 225 mV square, and drawn wiring on the core output will take more.
 - The vbt tails reach 239.5 mV of forward VBC at 3.0 V, -40 C in the whole-circuit stress run, 10 mV under the 250 mV aim and 60 mV under the 300 mV row. With the reference at 220 uA they move with vbt like every tail (see doc/blocks/bias.md).
 - The pair stays under VCE 1.41 V at 3.6 V, 40 mV under the 1.45 V aim.
 - Start-up no longer depends on the buffer's time constant. A 20 % error in C1 or the divider changes only the first half-period's amplitude.
