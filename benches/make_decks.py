@@ -22,6 +22,7 @@ DIVISION = {
     "div24_15mv": (24e9, 0.015),
 }
 START = (24e9, 0.100)
+IREF = "200u"           # bench reference current; the stress bench also runs 10 % either side
 FORCED_STATE = "000"   # division runs start from this valid ring state
 
 # Master and slave outputs of each flip-flop; S3's are the core's output nets.
@@ -38,7 +39,7 @@ CIRCUIT = """
 * The reference current comes from its own source so that supply power can add it once.
 vcc vcc 0 {{vdd}}
 vref refsupply 0 {{vdd}}
-iref refsupply iref dc 200u
+iref refsupply iref dc {iref}
 
 * SOURCE, 50 OHM PER SIDE
 vsrcp srcp 0 dc 0 sin(0 {half:g} {frequency:g} 0 0 0)
@@ -130,7 +131,7 @@ def division_deck(name, frequency, amplitude):
     step, stop = timing(frequency)
     middle = (HIGH_DROP + LOW_DROP) / 2
     return (title(name, frequency, amplitude, "division by 6") + INCLUDE
-            + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
+            + CIRCUIT.format(half=amplitude / 2, frequency=frequency, iref=IREF)
             + DIVISION_CONTROL.format(ics=forced_state(FORCED_STATE, middle - DIVISION_SPLIT / 2,
                                                        middle + DIVISION_SPLIT / 2),
                                       split=1e3 * DIVISION_SPLIT, step=step, stop=stop))
@@ -143,7 +144,7 @@ def start_deck(frequency, amplitude):
         bits = f"{state:03b}"
         runs += START_RUN.format(q1=bits[0], q2=bits[1], q3=bits[2], state=bits, step=step, stop=stop)
     return (title("start", frequency, amplitude, "settling from each forced flip-flop state") + INCLUDE
-            + CIRCUIT.format(half=amplitude / 2, frequency=frequency)
+            + CIRCUIT.format(half=amplitude / 2, frequency=frequency, iref=IREF)
             + START_CONTROL.format(ics=forced_state(["q1", "q2", "q3"]), runs=runs))
 
 
