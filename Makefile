@@ -1,14 +1,16 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff decks tables
+.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep
 
 # MAIN BENCH
-sim:
+sim: layout
 	signoff sim signoff/prescaler.toml div24 --corner tt
 
 # TESTS
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +22,23 @@ signoff:
 	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# DRAWN CORE
+# The kit's PCells draw the resistors and caps into build/gds/devices.gds, then the gdstk
+# script places them with the kit's npn13G2 and ptap1 cells and draws every wire.
+layout:
+	$(PYTHON) layout/devices.py
+	$(PYTHON) layout/divcore.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/divcore.gds doc/layout.png
+
+# RECORDED RUNS, outside CI
+crossings: layout
+	$(PYTHON) tools/crossings.py
+
+stress-sweep: layout
+	$(PYTHON) tools/stress_sweep.py
 
 # GENERATED FILES
 decks:

@@ -67,24 +67,10 @@ rsrcp inp 0 50
 rsrcn inn 0 50
 xlim vcc 0 inp inn ckp ckn vbt vin limiter
 
-* CLOCK FOLLOWERS, AC COUPLED INSIDE
-xf1 vcc 0 ckp ckn k1p k1n vfb follower
-xf2 vcc 0 ckp ckn k2p k2n vfb follower
-xf3 vcc 0 ckp ckn k3p k3n vfb follower
-
-* LATCHES WITH DATA HELD AT COLLECTOR LEVEL
-* A ring at DC can rest on its metastable point, which .ac would linearise. Fixed data gives
-* every latch one state, and the tails load vbt the same way.
-vdhigh dhigh 0 {vdd}
-vdlow dlow 0 {vdd-0.225}
-rdp dhigh dp 190
-rdn dlow dn 190
-xm1 vcc 0 dp dn dp dn dn dp k1p k1n m1p m1n vbt latch_fix
-xs1 vcc 0 dp dn k1n k1p q1p q1n vbt latch
-xm2 vcc 0 dp dn k2p k2n m2p m2n vbt latch
-xs2 vcc 0 dp dn k2n k2p q2p q2n vbt latch
-xm3 vcc 0 dp dn k3p k3n m3p m3n vbt latch
-xs3 vcc 0 dp dn k3n k3p qp qn vbt latch
+* DIVIDER CORE ON THE LIMITER
+* With the clock at rest the ring sits at its balanced point, which .ac linearises; the tails
+* load vbt the same way in any state.
+xcore vcc 0 ckp ckn qp qn vbt vfb divcore
 
 * OUTPUT BUFFER ON THE LAST LATCH
 xbuf vcc 0 qp qn outp outn vbt vfb outbuf
@@ -155,7 +141,7 @@ def main():
 
     cells = netlist.read_text()
     found = definitions(cells)
-    require(found, ["limiter", "follower", "latch", "latch_fix", "outbuf"])
+    require(found, ["limiter", "divcore", "outbuf"])
     deck = "\n".join(
         [
             "bias mirror loop gain at the beta-helper",

@@ -31,6 +31,20 @@ def environment(name):
     return value
 
 
+def input_frequency():
+    # make stress-sweep sets SIGNOFF_FIN through --at; the sign-off rows run at 24 GHz
+    value = os.environ.get("SIGNOFF_FIN", "").strip()
+    if not value:
+        return FREQUENCY
+    try:
+        frequency = float(value)
+    except ValueError:
+        raise MeasurementError(f"cannot read the input frequency {value!r}") from None
+    if not 1e9 <= frequency <= 50e9:
+        raise MeasurementError(f"input frequency {frequency:g} Hz is outside 1 to 50 GHz")
+    return frequency
+
+
 def reference_current():
     # signoff sets SIGNOFF_IREF from a row's at; every other run takes the nominal reference
     value = os.environ.get("SIGNOFF_IREF", "").strip() or REFERENCE_DEFAULT
@@ -39,15 +53,15 @@ def reference_current():
     return value
 
 
-def deck(header, netlist_text, nodes, step, stop, iref):
+def deck(header, netlist_text, nodes, step, stop, iref, frequency):
     columns = " ".join(f"v({node})" for node in nodes)
     names = " ".join(f"n{index}" for index in range(len(nodes)))
     lets = "\n".join(f"let n{index} = v({node})" for index, node in enumerate(nodes))
-    return (f"stress: every npn13G2 at 24 GHz, 700 mV\n"
+    return (f"stress: every npn13G2 at {frequency / 1e9:g} GHz, 700 mV\n"
             f".include {header}\n"
             f"{netlist_text}\n"
             f"{levels_above(netlist_text, ROOT / 'spice' / 'prescaler.spice')}\n"
-            + make_decks.CIRCUIT.format(half=AMPLITUDE / 2, frequency=FREQUENCY, iref=iref)
+            + make_decks.CIRCUIT.format(half=AMPLITUDE / 2, frequency=frequency, iref=iref)
             + f"""
 .control
 set num_threads=1
@@ -76,8 +90,9 @@ def main():
                    | set(CLOCK_BASES))
 
     iref = reference_current()
-    step, stop = make_decks.timing(FREQUENCY)
-    (folder / "stress.sp").write_text(deck(header, netlist_text, nodes, step, stop, iref))
+    frequency = input_frequency()
+    step, stop = make_decks.timing(frequency)
+    (folder / "stress.sp").write_text(deck(header, netlist_text, nodes, step, stop, iref, frequency))
     result = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "stress.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -99,7 +114,7 @@ def main():
         print(f"forward VBC {1e3 * vbc[path]:.1f} mV on {path}")
     print(f"worst VCE on {worst_vce}, worst VBC on {worst_vbc}, {len(found)} devices, iref {iref}")
 
-    window = data["time"] >= data["time"][-1] - make_decks.CYCLES / 2 / FREQUENCY
+    window = data["time"] >= data["time"][-1] - make_decks.CYCLES / 2 / frequency
     swings = [0.5 * (np.max(voltage[node][window]) - np.min(voltage[node][window])) for node in CLOCK_BASES]
     print(f"vce_max_v = {vce[worst_vce]:.4f}")
     print(f"vbc_max_mv = {1e3 * vbc[worst_vbc]:.2f}")

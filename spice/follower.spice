@@ -4,8 +4,6 @@
 * bottom plates face the driving side
 xcp bp ip cap_cmim w=10u l=10u
 xcn bn in cap_cmim w=10u l=10u
-cbp ip gnd 3f  $ bottom plate estimate, 0.03 fF/um2 of 100 um2
-cbn in gnd 3f  $ bottom plate estimate, 0.03 fF/um2 of 100 um2
 
 * BASE BIAS
 xrbp vfb bp gnd rppd w=1u l=7.5u b=0  $ 2 kohm, 300 ps with the coupling cap

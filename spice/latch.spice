@@ -4,8 +4,8 @@
 * The rsil common-mode resistor lowers the idle track node, so the off clock device stays
 * under 1.45 V at 3.6 V. Its tempco gives less drop at -40 C, where the clock VBC is tight.
 xrcm vcc top gnd rsil w=2u l=10.2u b=0  $ 40 ohm, 48 mV at 1.2 mA and 27 C
-xrlp top qp gnd rppd w=2u l=0.957u b=0  $ 159 ohm, dV 190 mV at 1.2 mA, 209 mV with wcs sheet
-xrln top qn gnd rppd w=2u l=0.957u b=0
+xrlp top qp gnd rppd w=2u l=0.96u b=0  $ 159 ohm, dV 190 mV at 1.2 mA, 209 mV with wcs sheet
+xrln top qn gnd rppd w=2u l=0.96u b=0
 
 * TRACK PAIR
 xqtp qn dp et gnd npn13G2 Nx=1

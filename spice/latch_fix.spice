@@ -4,8 +4,8 @@
 * The loads are 16 ohm below the plain latch's, because the five clock devices pull
 * this latch's outputs further below dV on each clock edge.
 xrcm vcc top gnd rsil w=2u l=10.2u b=0  $ 40 ohm, 48 mV at 1.2 mA and 27 C
-xrlp top qp gnd rppd w=2u l=0.833u b=0  $ 143 ohm, dV 171 mV at 1.2 mA
-xrln top qn gnd rppd w=2u l=0.833u b=0
+xrlp top qp gnd rppd w=2u l=0.83u b=0  $ 143 ohm, dV 171 mV at 1.2 mA
+xrln top qn gnd rppd w=2u l=0.83u b=0
 
 * MAJORITY TRACK PAIRS
 * Each pair has its own clock device, so the three pair currents add on the loads.

@@ -37,7 +37,8 @@ let vin_v = v(vin)
 let vck_v = v(xcore.k1p)
 let vck_half_mv = 1000*(v(xcore.k1p) - v(vcc)/2)
 let below_mv = 1000*(v(vcc) - v(vfb))
-let itail = 1.2*v(xcore.xm2.es)/v(replica)
+* the drawn core carries flat names from its extraction (xm2_es for xm2.es)
+let itail = 1.2*v(xcore.xm2_es)/v(replica)
 let ibias = 1000*i(vbiasmeter)
 
 * bias device terminals
