@@ -152,19 +152,23 @@ def draw(library, sizes, name, clock_span=0.0):
         collector_xs[collector].append(x)
 
     # SERIES RESISTORS OF THE CLOCK EMITTERS, right of the tails
-    x_resistor = max(tail_xs) + Npn.PITCH_X / 2 + 2.2
+    x_resistor = max(tail_xs) + Npn.PITCH_X / 2 + 0.9
     for emitter in series:
         resistor_name = devices["series"][emitter]
         probe = Resistor.measure(library, resistor_name)
+        x_resistor += probe["width"] / 2
         resistor = Resistor(cell, resistor_name, x_resistor, ec_y - 0.8 - probe["high"])
         cell.wire("m1", [resistor.top, (x_resistor, ect_y[emitter])], STUB)
         cell.via(x_resistor, ect_y[emitter], "m1", "m3")
         ect_xs[emitter].append(x_resistor)
-        side = x_resistor - resistor.width / 2 - 0.6
+        # the lower contact returns to the ec track on the outer side, clear of the clock emitters
+        side = x_resistor + resistor.width / 2 + 0.6
+        while any(abs(side - x) < 0.65 for x in ec_xs):
+            side += 0.1
         cell.wire("m1", [resistor.bottom, (side, resistor.bottom[1]), (side, ec_y)], STUB)
         cell.via(side, ec_y, "m1", "m3")
         ec_xs.append(side)
-        x_resistor += resistor.width + 2.4
+        x_resistor += resistor.width / 2 + 1.6
     track(cell, ec_y, ec_xs)
     for emitter, xs in ect_xs.items():
         track(cell, ect_y[emitter], xs)
@@ -243,7 +247,7 @@ def draw(library, sizes, name, clock_span=0.0):
     # common-mode resistor across the top, its right contact on the load top
     common = devices["common"]
     probe = Resistor.measure(library, common)
-    rcm = Resistor(cell, common, probe["length"] / 2, top_y + 2.2, rotation=90)
+    rcm = Resistor(cell, common, probe["length"] / 2, top_y + probe["width"] / 2 + 1.0, rotation=90)
     cell.wire("m1", [rcm.bottom, (rcm.bottom[0], top_y)], STUB)
     cell.via(rcm.top[0], rcm.top[1], "m1", "m4")
     pins["vcc"] = ("m4", rcm.top[0], rcm.top[1])

@@ -1,11 +1,11 @@
 .subckt latch_fix vcc gnd dp dn ap an bp bn ckp ckn qp qn vbt
 
 * LOADS
-* The loads are 16 ohm below the plain latch's, because the five clock devices pull
+* The loads are 11 ohm below the plain latch's, because the five clock devices pull
 * this latch's outputs further below dV on each clock edge.
-xrcm vcc top gnd rsil w=2u l=10.2u b=0  $ 40 ohm, 48 mV at 1.2 mA and 27 C
-xrlp top qp gnd rppd w=2u l=0.83u b=0  $ 143 ohm, dV 171 mV at 1.2 mA
-xrln top qn gnd rppd w=2u l=0.83u b=0
+xrcm vcc top gnd rsil w=3u l=10.2u b=0  $ 27 ohm, 48 mV at 1.8 mA and 27 C
+xrlp top qp gnd rppd w=3u l=0.83u b=0  $ 95 ohm, dV 171 mV at 1.8 mA
+xrln top qn gnd rppd w=3u l=0.83u b=0
 
 * MAJORITY TRACK PAIRS
 * Each pair has its own clock device, so the three pair currents add on the loads.
@@ -29,8 +29,10 @@ xqcb eb ckp ec gnd npn13G2 Nx=1
 xqch1 eh ckn ec gnd npn13G2 Nx=1
 xqch2 eh ckn ec gnd npn13G2 Nx=1
 
-* TAIL
-xqtail ec vbt es gnd npn13G2 Nx=1
-xre es gnd gnd rppd w=2u l=1.67u b=0  $ 250 ohm drops 0.3 V at 1.2 mA
+* TAILS
+xqtail1 ec vbt es1 gnd npn13G2 Nx=1
+xre1 es1 gnd gnd rppd w=2u l=2.3u b=0  $ 333 ohm drops 0.3 V at 0.9 mA
+xqtail2 ec vbt es2 gnd npn13G2 Nx=1
+xre2 es2 gnd gnd rppd w=2u l=2.3u b=0
 
 .ends latch_fix
