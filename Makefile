@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep
+.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload
 
 # MAIN BENCH
 sim: layout
@@ -39,6 +39,10 @@ crossings: layout
 
 stress-sweep: layout
 	$(PYTHON) tools/stress_sweep.py
+
+K ?= 1 2
+wireload: layout
+	$(PYTHON) tools/wireload.py $(K)
 
 # GENERATED FILES
 decks:

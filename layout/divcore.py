@@ -193,7 +193,8 @@ def draw_core(top, library, pins, clock_x):
     track = {name: 1.2 + DATA_PITCH * index for index, name in enumerate(low_names)}
     if max(track.values()) > stacks - 0.8:
         raise ValueError("the Metal5 tracks reach the followers' top-plate stacks")
-    ck_names = ["feed_p", "feed_n", "branch_p", "branch_n", "meander_p", "meander_n", "m_jog"]
+    # clock polarities apart, the short master jogs between them
+    ck_names = ["branch_p", "meander_p", "feed_p", "m_jog", "feed_n", "meander_n", "branch_n"]
     plate_low = follower_y + 9.68 + 0.5
     channel_top = follower_y + follower_top - 0.5
     track.update(zip(ck_names, track_slots(plate_low, channel_top, taps, len(ck_names))))

@@ -15,6 +15,7 @@ from matplotlib.collections import PolyCollection    # noqa: E402
 LAYERS = {
     (1, 0): ("Activ", "#2e8b57", 0.35, 0),
     (5, 0): ("GatPoly", "#c0392b", 0.5, 1),
+    (128, 0): ("resistor body", "#e67e22", 0.5, 1),
     (8, 0): ("Metal1", "#3d6fd1", 0.45, 2),
     (10, 0): ("Metal2", "#b8860b", 0.45, 3),
     (30, 0): ("Metal3", "#8e44ad", 0.45, 4),
