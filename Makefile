@@ -40,7 +40,7 @@ crossings: layout
 stress-sweep: layout
 	$(PYTHON) tools/stress_sweep.py
 
-K ?= 1 2
+K ?= 1 1.5 2
 wireload: layout
 	$(PYTHON) tools/wireload.py $(K)
 
