@@ -6,7 +6,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 SETTLE_CYCLES = 24     # start row's limit, so a design that meets it is settled before the window
-JUDGED_CYCLES = 69     # judged window of prescaler_meas.division, ten whole output periods at any phase
+JUDGED_CYCLES = 67     # judged window of prescaler_meas.division, ten whole output periods at any phase
 CYCLES = SETTLE_CYCLES + JUDGED_CYCLES
 POINTS_PER_CYCLE = 50
 HIGH_DROP = 0.05       # latch high level below VCC, from the loads' common-mode resistor

@@ -19,9 +19,7 @@ from .waveform import MeasurementError
 RATIO = 6
 PHASE_BAND = 0.1               # input periods, peak to peak
 LOCK_PERIODS = 10              # whole output periods that must show lock
-# Input cycles judged: eleven output periods fit at any phase, and three spare cycles let an edge
-# that starts in the window's last cycle still clear the hysteresis before the record ends.
-JUDGED_CYCLES = RATIO * (LOCK_PERIODS + 1) + 3
+JUDGED_CYCLES = RATIO * (LOCK_PERIODS + 1) + 1   # input cycles, so ten whole periods fit at any phase
 OUTPUT_HYSTERESIS = 0.005      # V
 SOURCE_HYSTERESIS_SHARE = 0.2
 SOURCE_PERIOD_TOLERANCE = 1e-3
