@@ -34,8 +34,10 @@ cbotn e2n gnd 3f  $ bottom plate estimate, 0.03 fF/um2 of 100 um2
 * LIFT REFERENCE
 * Three diodes fall with temperature as the two follower drops rise, which keeps the pair
 * emitters flat. The series resistor lets the lift climb with VCC, so the pair emitters follow
-* the collectors at 3.6 V.
-xrlift vcc lift gnd rppd w=1u l=4.43u b=0  $ 1.21k, 0.45 mA at 3.0 V, -40 C
+* the collectors at 3.6 V. The lift's 1.04k holds the pair emitters 19 mV above where 1.21k put
+* them, which the vbt tails need at 3.0 V, -40 C with the reference 10 % high and which takes as
+* much off the pair's VCE at 3.6 V.
+xrlift vcc lift gnd rppd w=1u l=3.8u b=0  $ 1.04k, 0.44 mA at 3.0 V, -40 C
 xrls lift ls gnd rppd w=2u l=1.0u b=0  $ 164 ohm
 xdl1 ls ls dl1 gnd npn13G2 Nx=1
 xdl2 dl1 dl1 dl2 gnd npn13G2 Nx=1

@@ -23,7 +23,8 @@ rload outp outn 100
 cload outp outn 50f
 
 * TAIL RESISTOR REPLICA
-* Carries 1.2 mA, so a latch tail's current is read from its emitter resistor at this corner.
+* Carries 1.2 mA, so an output buffer tail's current is read from its emitter resistor at this
+* corner. The drawn core's tail emitters carry no net names after extraction.
 ireplica 0 replica dc 1.2m
 xrreplica replica 0 0 rppd w=2u l=1.67u b=0
 
@@ -37,8 +38,7 @@ let vin_v = v(vin)
 let vck_v = v(xcore.k1p)
 let vck_half_mv = 1000*(v(xcore.k1p) - v(vcc)/2)
 let below_mv = 1000*(v(vcc) - v(vfb))
-* the drawn core carries flat names from its extraction (xm2_es for xm2.es)
-let itail = 1.2*v(xcore.xm2_es)/v(replica)
+let itail = 1.2*v(xbuf.te1)/v(replica)
 let ibias = 1000*i(vbiasmeter)
 
 * bias device terminals
