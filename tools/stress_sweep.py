@@ -9,24 +9,28 @@ Each case is run as the rows define it: the largest VCE at 3.6 V and the largest
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/prescaler.toml"
 REPORT = ROOT / "doc" / "stress_sweep.md"
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+LIMITS = ROOT / "signoff" / "prescaler.limits.toml"
+CORNERS = {corner["name"]: corner["temp"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 FREQUENCIES = [4e9, 8e9, 16e9]
-CASES = {"vce": (["--at", "vdd=3.6"], "vce_max_v", 1.5, "V"), "vbc": (["--at", "vdd=3.0", "--at", "temp=-40"], "vbc_max_mv", 300, "mV")}
-PARALLEL = 4
+CASES = {"vce": ("vdd=3.6", None, "vce_max_v", 1.5, "V"), "vbc": ("vdd=3.0", -40, "vbc_max_mv", 300, "mV")}
+PARALLEL = 3
 
 
 def run(job):
     corner, frequency, case = job
-    settings, figure, _, _ = CASES[case]
+    supply, temp, figure, _, _ = CASES[case]
     out = ROOT / "build" / "stress_sweep" / f"{corner}_{frequency / 1e9:g}g_{case}"
+    # Temperature and reference current are pinned, so the rows' own settings collapse into this one run.
+    temp = CORNERS[corner] if temp is None else temp
     command = ["signoff", "sim", CONFIG, "stress", "--corner", corner, "-j", "1", "--out", str(out.relative_to(ROOT)),
-               *settings, "--at", f"fin={frequency:g}"]
+               "--at", supply, "--at", f"temp={temp}", "--at", "iref=200u", "--at", f"fin={frequency:g}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"stress {corner}")), "")
     value = re.search(rf"{figure}=(-?[\d.]+)", line)
@@ -45,7 +49,7 @@ def main():
            "on the netlists that signoff/prescaler.toml names (the drawn core's extraction where it has a layout).", "",
            "| case | corner | 4 GHz | 8 GHz | 16 GHz | limit |", "|---|---|---|---|---|---|"]
     failed = 0
-    for case, (_, figure, limit, unit) in CASES.items():
+    for case, (_, _, figure, limit, unit) in CASES.items():
         for corner in CORNERS:
             cells = []
             for frequency in FREQUENCIES:
