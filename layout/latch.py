@@ -17,6 +17,7 @@ INNER_X = 0.5 * PITCH        # pair device centres in a pair row
 OUTER_X = 1.5 * PITCH
 RISER_X = PITCH              # collector risers between the pair devices
 DROPS = (INNER_X + 2.55, OUTER_X - 2.55)   # emitter drops of an upper pair row through the row below
+GND_DEPTH = 3.4              # gnd rail below the emitter resistors' upper contacts
 
 
 def roles(sizes):
@@ -108,7 +109,9 @@ def draw(library, sizes, name, clock_span=0.0):
     tail_xs = centred(len(tails))
     vbt_y = y_tail + Npn.BOTTOM - 0.5
     contact_y = vbt_y - 0.8
-    gnd_y = contact_y
+    # every latch puts its gnd rail at the same depth, so the core's rows stay level whatever
+    # the emitter resistors' lengths
+    gnd_y = contact_y - GND_DEPTH
     ec_xs = []
     for x, emitter in zip(tail_xs, tails):
         npn = Npn(cell, x, y_tail)
@@ -124,7 +127,9 @@ def draw(library, sizes, name, clock_span=0.0):
         resistor = Resistor(cell, resistor_name, x + EMITTER_STUB, contact_y - probe["high"])
         cell.wire("m2", [(x + EMITTER_STUB, npn.e[1]), (x + EMITTER_STUB, resistor.top[1])], STUB)
         cell.via(x + EMITTER_STUB, resistor.top[1], "m1", "m2")
-        gnd_y = min(gnd_y, resistor.bottom[1])
+        if resistor.bottom[1] < gnd_y + 0.4:
+            raise ValueError(f"{resistor_name} reaches below the gnd rail; deepen GND_DEPTH")
+        cell.wire("m1", [resistor.bottom, (resistor.bottom[0], gnd_y)], STUB)
     track(cell, vbt_y, [x + BASE_STUB for x in tail_xs])
     cell.via(tail_xs[0] + BASE_STUB, vbt_y, "m3", "m4")
     pins["vbt"] = ("m4", tail_xs[0] + BASE_STUB, vbt_y)
