@@ -5,8 +5,10 @@ The plan was reviewed before design by reviewers who had no part in it and
 worked from the requirement and the plan alone. They worked concrete cases by
 hand (headroom, range, stability and start-up at the worst corner, the ring's
 sequences, CPU time) and reported only faults they could show. A second review
-of the same kind added DR15 to DR19. The table keeps each failing case, the fix
-taken into the design and the test or run that now covers it.
+of the same kind added DR15 to DR19, and a review of the first cut, with its
+benches run and its measurement code fed synthetic and real waveforms, added
+DR20 to DR26. The table keeps each failing case, the fix taken into the design
+and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +79,9 @@ taken into the design and the test or run that now covers it.
      - serious
      - A core fault patches the schematic and the layout script, and its
        build reruns the script.
-     - faults check, once the core is drawn (listed in signoff/pending)
+     - faults check: majority_removed patches latch_fix.spice and
+       layout/divcore.py and rebuilds the layout; clock_branch_wrong_phase
+       patches the layout script alone and must fail lvs
    * - DR9
      - 186 whole-circuit runs of 90 s each need 35 minutes on 8 cores.
      - serious
@@ -100,7 +104,7 @@ taken into the design and the test or run that now covers it.
        there.
      - minor
      - A stress sweep at 4, 8 and 16 GHz, recorded as a make target.
-     - not built yet, listed in signoff/pending
+     - make stress-sweep, recorded in doc/stress_sweep.md
    * - DR13
      - A one-device input pair has about 4.9 mV sigma of offset at 125 C.
      - minor
@@ -155,3 +159,66 @@ taken into the design and the test or run that now covers it.
      - vin = 0.5 VCC + 0.5 Vbe from a divider with one Vbe diode, and the
        five limiter limits are checked at both resistor corners.
      - vce_max and no_saturation rows on every corner
+   * - DR20
+     - With the core's wire-load estimates scaled by k, core_free_running
+       fails at k = 1.04 (slow_cold), div24_40mv_mismatch slips at k = 1.5
+       and div30_100mv fails at k = 2 (slow_hot). The latches run at 1.2 mA.
+     - serious
+     - The drawn core's extraction put three to five times the estimates on
+       its nets, and the first cut's core failed on it. The latches run at
+       1.8 mA with 106 ohm loads and the followers at 1.2 mA, sized on the
+       extraction itself. Twice the drawn wiring would need about three times
+       the tail current, past the power row, so the margin is stated against
+       the extraction.
+     - every row on the extracted core; doc/wireload.md (make wireload, the
+       extraction's wiring scaled by 1, 1.5 and 2)
+   * - DR21
+     - From a forced state the core settles in 1.1 to 6.1 input cycles and the
+       pins in 13.5 to 20.8 (slow_hot), because the buffer's coupling caps
+       recover slowly.
+     - serious
+     - The buffer is DC-coupled: each pair base hangs on a divider between
+       the second follower and a lift node, with a cap across it for the
+       edges.
+     - start_8_states, and the project row start_core_settle (the core's own
+       output within 12 input cycles) at every corner
+   * - DR22
+     - At 220 uA of reference the latch tails reach 324 mV forward VBC at
+       3.0 V, -40 C (slow_cold).
+     - serious
+     - See doc/blocks/bias.md.
+     - project rows reference_tolerance_vbc and reference_tolerance_vce on
+       the stress bench at 180 and 220 uA
+   * - DR23
+     - A square free-running at 3.99 or 4.01 GHz scores 0.25 % against a
+       24 GHz sine, because the window is five periods and the phase band
+       0.1 input periods about the mean.
+     - serious
+     - Lock over ten output periods, with the rising edges within 0.1 input
+       periods peak to peak; the runs grew to 91 input cycles.
+     - tests/test_division.py (squares at 3.97 to 4.03 GHz at five phases
+       score 100 %); every division row
+   * - DR24
+     - An output edge within 1 ps of a source crossing flips a correct period
+       to 5 or 7 crossings.
+     - serious
+     - Each period counts round(T_out / T_in) once the phase test has
+       passed.
+     - tests/test_division.py (edges at phase 0 and 1.0 input periods with
+       0.05 ps jitter score near 0 %)
+   * - DR25
+     - A runt that dips through zero in one high half passes unseen, because
+       the hysteresis is 20 % of the amplitude.
+     - serious
+     - 5 mV of fixed hysteresis, and every zero crossing in the window must
+       belong to a counted edge.
+     - tests/test_division.py (runts to -20 % and -1 % of the swing score
+       100 %)
+   * - DR26
+     - M1 decides four of the six ring states on a 2:1 vote, and the fT table
+       stopped at VCE 0.8 V while its devices sit near 0.6 V. Never simulated
+       with mismatch.
+     - minor
+     - Tables down to VCE 0.5 V. One start run with 20 mismatch samples at
+       slow_cold, recorded.
+     - tables/npn13g2_gm_ft.csv; doc/blocks/core.md (start with mismatch)

@@ -1,11 +1,12 @@
 .subckt latch_fix vcc gnd dp dn ap an bp bn ckp ckn qp qn vbt
 
 * LOADS
-* The loads are 11 ohm below the plain latch's, because the five clock devices pull
-* this latch's outputs further below dV on each clock edge.
+* The loads are 9 ohm above the plain latch's. In four of the six ring states this latch
+* decides on a 2:1 vote and stores only a third of its swing, and with 95 ohm loads a change
+* of Q3 early in the hold phase got through on mismatch samples at 40 mV, fast_hot (divide by 5).
 xrcm vcc top gnd rsil w=3u l=10.2u b=0  $ 27 ohm, 48 mV at 1.8 mA and 27 C
-xrlp top qp gnd rppd w=3u l=0.83u b=0  $ 95 ohm, dV 171 mV at 1.8 mA
-xrln top qn gnd rppd w=3u l=0.83u b=0
+xrlp top qp gnd rppd w=3u l=1.06u b=0  $ 115 ohm, dV 207 mV at 1.8 mA
+xrln top qn gnd rppd w=3u l=1.06u b=0
 
 * MAJORITY TRACK PAIRS
 * Each pair has its own clock device, so the three pair currents add on the loads.
