@@ -34,10 +34,8 @@ cbotn e2n gnd 3f  $ bottom plate estimate, 0.03 fF/um2 of 100 um2
 * LIFT REFERENCE
 * Three diodes fall with temperature as the two follower drops rise, which keeps the pair
 * emitters flat. The series resistor lets the lift climb with VCC, so the pair emitters follow
-* the collectors at 3.6 V. The lift's 1.04k holds the pair emitters 19 mV above where 1.21k put
-* them, which the vbt tails need at 3.0 V, -40 C with the reference 10 % high and which takes as
-* much off the pair's VCE at 3.6 V.
-xrlift vcc lift gnd rppd w=1u l=3.8u b=0  $ 1.04k, 0.44 mA at 3.0 V, -40 C
+* the collectors at 3.6 V.
+xrlift vcc lift gnd rppd w=1u l=3.8u b=0  $ 1.21k, 0.45 mA at 3.0 V, -40 C
 xrls lift ls gnd rppd w=2u l=1.0u b=0  $ 164 ohm
 xdl1 ls ls dl1 gnd npn13G2 Nx=1
 xdl2 dl1 dl1 dl2 gnd npn13G2 Nx=1
@@ -60,19 +58,17 @@ xrln cm outn gnd rppd w=10u l=8.1u b=0
 xrcm vcc cm gnd rppd w=20u l=1.9u b=0  $ 28 ohm
 
 * TAIL
-* Five vbt tails carry 5.9 mA. The resistor adds 0.5 mA at tt that grows with the tail node,
-* so the collectors sit lower at 3.6 V.
+* Three vbt tails carry 3.6 mA and the resistor 2.8 mA at tt. The resistor's current is the tail
+* node over rppd, so its part of the common-mode drop follows the loads' sheet resistance and grows
+* with VCC. The vbt tails' part follows neither, and with five of them the drop moved by 90 mV
+* against the pair's emitters between the resistor corners.
 xqt1 tail vbt te1 gnd npn13G2 Nx=1
 xqt2 tail vbt te2 gnd npn13G2 Nx=1
 xqt3 tail vbt te3 gnd npn13G2 Nx=1
-xqt4 tail vbt te4 gnd npn13G2 Nx=1
-xqt5 tail vbt te5 gnd npn13G2 Nx=1
 xrt1 te1 gnd gnd rppd w=2u l=1.67u b=0  $ 250 ohm drops 0.3 V at 1.2 mA
 xrt2 te2 gnd gnd rppd w=2u l=1.67u b=0
 xrt3 te3 gnd gnd rppd w=2u l=1.67u b=0
-xrt4 te4 gnd gnd rppd w=2u l=1.67u b=0
-xrt5 te5 gnd gnd rppd w=2u l=1.67u b=0
-xrtail tail gnd gnd rppd w=1u l=10u b=0  $ 2.64k
+xrtail tail gnd gnd rppd w=2u l=3.3u b=0  $ 463 ohm
 
 * WIRE LOAD ESTIMATES
 cwe1p e1p gnd 2f

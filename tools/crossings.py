@@ -19,6 +19,7 @@ RUNS = ROOT / "build" / "crossings" / "runs"
 REPORT = ROOT / "doc" / "crossings.md"
 PARALLEL = 3
 ROW_SETTINGS = {"stress"}
+MISSED = re.compile(r"row \S+, (missed|not met|not measured)")
 
 # name: process, hbt, res and cap, supply, temperature
 CROSSINGS = {
@@ -68,7 +69,9 @@ def simulate(job):
         command += ["--at", f"vdd={supply}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in done.stdout.splitlines() if line.startswith((f"{bench} {corner}", "row "))]
-    if done.returncode != 0 or not any(line.startswith(bench) for line in lines):
+    # signoff exits 1 when a row is missed, which the row's own line already reports
+    explained = any(MISSED.match(line) for line in lines)
+    if not any(line.startswith(bench) for line in lines) or (done.returncode != 0 and not explained):
         lines.append(f"failed to run (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-300:]}")
     return job, " ".join(command), lines
 
@@ -96,7 +99,7 @@ def main():
                 command, lines = found[(bench, corner)]
                 out.append(f"- `{command}`")
                 for line in lines:
-                    failed += line.startswith("failed") or bool(re.match(r"row \S+, (missed|not met|not measured)", line))
+                    failed += line.startswith("failed") or bool(MISSED.match(line))
                     out.append(f"  - {line}")
     REPORT.write_text("\n".join(out) + "\n")
     print(f"wrote {REPORT.relative_to(ROOT)}; {failed} failed runs or missed rows")
