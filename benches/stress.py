@@ -114,6 +114,16 @@ def main():
         print(f"forward VBC {1e3 * vbc[path]:.1f} mV on {path}")
     print(f"worst VCE on {worst_vce}, worst VBC on {worst_vbc}, {len(found)} devices, iref {iref}")
 
+    # WORST DEVICE OF EACH BLOCK
+    groups = {}
+    for path, ports in found:
+        block = path.split(".")[1]
+        groups.setdefault(block + (" on vbt" if ports["b"] == "xdut.vbt" else ""), []).append(path)
+    for group, paths in sorted(groups.items()):
+        high_vce = max(paths, key=vce.get)
+        high_vbc = max(paths, key=vbc.get)
+        print(f"{group}: VCE {vce[high_vce]:.3f} V on {high_vce}, forward VBC {1e3 * vbc[high_vbc]:.1f} mV on {high_vbc}")
+
     window = data["time"] >= data["time"][-1] - make_decks.CYCLES / 2 / frequency
     swings = [0.5 * (np.max(voltage[node][window]) - np.min(voltage[node][window])) for node in CLOCK_BASES]
     print(f"vce_max_v = {vce[worst_vce]:.4f}")
