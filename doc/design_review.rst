@@ -186,9 +186,17 @@ and the test or run that now covers it.
      - At 220 uA of reference the latch tails reach 324 mV forward VBC at
        3.0 V, -40 C (slow_cold).
      - serious
-     - See doc/blocks/bias.md.
+     - The bias levels tilt with temperature: a quarter of the mirror's
+       degeneration is rsil, and the vfb divider has an rsil top and an rhigh
+       half-bottom, so the tails gain room at -40 C without nearing VCE 1.5 V
+       at 125 C. The tail current still follows the reference (within 5 %
+       over the resistor corners); the tails take the 10 % instead. Stress
+       bench, extracted core: 293.3 mV at 220 uA, slow_cold; 1.449 V at
+       180 uA, 3.6 V, fast_hot. At the crossing of bcs bipolars with wcs
+       resistors M1 gives 301.6 mV at 220 uA, listed in signoff/pending
+       (doc/blocks/bias.md, doc/failures/core-m1-vbc-crossing.md).
      - project rows reference_tolerance_vbc and reference_tolerance_vce on
-       the stress bench at 180 and 220 uA
+       the stress bench at 180 and 220 uA; doc/crossings.md
    * - DR23
      - A square free-running at 3.99 or 4.01 GHz scores 0.25 % against a
        24 GHz sine, because the window is five periods and the phase band

@@ -23,6 +23,7 @@ from netlist import source_with_includes              # noqa: E402
 OUT = ROOT / "build" / "gds" / "divcore.gds"
 PINS = ROOT / "build" / "layout" / "pins.json"
 
+BUDGET = 120.0               # core area budget, um on each side
 GAP = 5.0                    # between columns
 PITCH = 0.8                  # Metal3 track pitch under the coupling caps
 DATA_PITCH = 1.3             # Metal5 track pitch below them
@@ -88,6 +89,11 @@ def main():
     top = library.new("divcore")
     draw_core(top, library, pins, clock_x)
     library.write(OUT, "divcore")
+    x0, y0, x1, y1 = library.bbox("divcore")
+    width, height = x1 - x0, y1 - y0
+    print(f"divcore: {width:.1f} um by {height:.1f} um")
+    if width > BUDGET or height > BUDGET:
+        sys.exit(f"divcore is {width:.1f} by {height:.1f} um, over the {BUDGET:g} by {BUDGET:g} um core budget")
 
 
 class Wires:

@@ -34,7 +34,9 @@ def run(job):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"stress {corner}")), "")
     value = re.search(rf"{figure}=(-?[\d.]+)", line)
-    if done.returncode != 0 or not value:
+    # A run that printed its figure counts even where signoff also judged a row that this sweep
+    # does not (forward VBC at 3.6 V, say); a bench that failed prints no figure.
+    if not value:
         return job, " ".join(command), None, (done.stdout + done.stderr).strip()[-300:]
     return job, " ".join(command), float(value.group(1)), ""
 

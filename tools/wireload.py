@@ -112,7 +112,8 @@ def main():
                 status, text = results[(factor, bench, corner)]
                 line = next((line for line in text.splitlines() if line.startswith(f"row {spec['name']},")), "")
                 value = re.search(r"(met|missed)[^:]*: (-?[\d.]+)", line)
-                if status != 0 or not value:
+                # signoff sim exits nonzero on a missed row too; a bench that failed prints no row
+                if not value:
                     cells.append("did not run")
                     missed += 1
                 else:
