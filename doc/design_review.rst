@@ -166,10 +166,13 @@ and the test or run that now covers it.
      - serious
      - The drawn core's extraction put three to five times the estimates on
        its nets, and the first cut's core failed on it. The latches run at
-       1.8 mA with 106 ohm loads and the followers at 1.2 mA, sized on the
-       extraction itself. Twice the drawn wiring would need about three times
-       the tail current, past the power row, so the margin is stated against
-       the extraction.
+       1.8 mA with 106 ohm loads (115 ohm in M1) and the followers at
+       1.2 mA, sized on the extraction itself. Every row holds at k = 1. At
+       k = 1.5 div30_100mv (slow_hot) and core_free_running (slow_cold,
+       slow_hot) fail, and at k = 2 ten row and corner pairs fail, all at
+       the slow corners and tt. Holding k = 2 would take about 1.5 times the
+       latch current, about 18 mW more on 111.2 mW, past the power row; the
+       misses are listed in signoff/pending.
      - every row on the extracted core; doc/wireload.md (make wireload, the
        extraction's wiring scaled by 1, 1.5 and 2)
    * - DR21
@@ -228,5 +231,6 @@ and the test or run that now covers it.
        with mismatch.
      - minor
      - Tables down to VCE 0.5 V. One start run with 20 mismatch samples at
-       slow_cold, recorded.
+       slow_cold on the extracted core: the pins settle in 11.28 to 12.43
+       input cycles and the core in 6.03 to 6.09, every sample corrected.
      - tables/npn13g2_gm_ft.csv; doc/blocks/core.md (start with mismatch)

@@ -2,6 +2,19 @@
 
 The limiter squares the VCO sine into the clock for the core. A pair of four Nx=1 npn13G2 per side over four degenerated vbt tails switches 2 mA into rsil loads, and two followers per side drive the core's three follower pairs. This note covers the pair's common-mode drop and its bleed, which were resized for power. Gain, bandwidth and the clock window are in doc/failures/limiter-gain-bandwidth.md and limiter-clock-window.md and did not change.
 
+## With the drawn core as its load
+
+Block benches with the extracted core as the limiter's load (`signoff sim signoff/prescaler.toml limiter_gain --corner C -j 1`, and limiter_swing):
+
+| corner | gain at 1 GHz | gain at 24 GHz, to k1p, k1n | -3 dB bandwidth | ckp, ckn at 40 mV in | k1p at 40 mV in | k1p at 700 mV in | largest VCE | largest forward VBC |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.9 dB | 6.9 dB | 26.9 GHz | 51.4 mV | 43.5 mV | 94.8 mV | 1.333 V | 207.6 mV |
+| slow_cold | 10.8 dB | 6.3 dB | 26.1 GHz | 49.3 mV | 40.4 mV | 75.9 mV | 1.342 V | 234.3 mV |
+| slow_hot | 12.1 dB | 3.6 dB | 17.3 GHz | 40.7 mV | 30.2 mV | 81.4 mV | 1.203 V | 384.7 mV |
+| fast_hot | 10.5 dB | 6.7 dB | 26.8 GHz | 49.9 mV | 42.5 mV | 115.4 mV | 1.408 V | 207.2 mV |
+
+The clock figures are per side, at the core's inputs (ckp, ckn) and at the first follower pair's clock-pair base (k1p), over the last nanosecond of a 2 ns run. The VCE and VBC columns are of the limiter's devices at the corner's own supply and temperature, so the slow_hot VBC is at 3.0 V, 125 C; the rows judge 3.6 V for VCE and 3.0 V, -40 C for VBC (doc/crossings.md and the stress bench). At slow_hot the bandwidth falls to 17.3 GHz, and the clock-pair bases get 30 mV per side for 40 mV in against the 50 mV the plan budgeted, which is where div24_40mv_mismatch misses (doc/failures/core-mismatch-window.md). The sections below are of the first cut's resizing for power, on a schematic core.
+
 ## Common-mode drop
 
 The pair's collectors must follow vin (0.5 VCC + 0.5 Vbe), so the drop from VCC to the load top must rise from about 0.6 V at 3.0 V to 0.8 V at 3.6 V (-40 C, wcs). The first cut made the slope with a bleed of two diodes and 177 ohm under a 97 ohm common-mode resistor, which drew 3.5 mA at tt (limiter-cm-bleed.md).

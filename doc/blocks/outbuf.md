@@ -3,7 +3,7 @@
 The buffer takes the last latch's collector-level output (divp, divn) and drives the synthesizer's 100 ohm differential input in parallel with 50 fF. It is a double emitter follower into a differential pair, DC-coupled, so that a state held by the operating point leaves no charge to recover once the core starts to toggle.
 
 ```
- ip --EF1--e1--EF2--e2--+--R1 5.41k--+-- pbp --[4 x npn]--+-- tail --[5 vbt tails + 2.64k]-- gnd
+ ip --EF1--e1--EF2--e2--+--R1 5.41k--+-- pbp --[4 x npn]--+-- tail --[3 vbt tails + 463]-- gnd
                         +---C1 150f--+                     |
                                      +--R2 3.23k-- lift    outn --217-- cm --28-- vcc
  lift = vcc --1.21k-- + --164-- 3 diodes -- gnd, 600 fF        (n side mirrored)
@@ -18,13 +18,14 @@ The divider's DC path carries a held state's difference at 0.28 of the core swin
 
 The EF2 collectors share a diode-connected npn13G2 from vcc, so they sit one Vbe under VCC whatever the follower current. A resistor there either put EF2 at VCE 1.57 V at 3.0 V or at 607 mV forward VBC at fast_hot (see doc/failures/outbuf-level-shift.md).
 
-| node | slow_cold 3.0 V, -40 C | tt 3.3 V, 27 C | slow_hot 3.0 V, 125 C | fast_hot 3.6 V, 125 C |
-|---|---|---|---|---|
-| lift | 2.54 V | 2.56 V | 2.30 V | 2.47 V |
-| pair base, held state | 2.03 V | 2.19 V | 1.96 V | 2.31 V |
-| pair emitters (tail) | 1.07 V | 1.30 V | 1.14 V | 1.52 V |
+| corner | lift at its own VCC | lift at 3.6 V |
+|---|---|---|
+| tt, 3.3 V, 27 C | 2.586 V | 2.682 V |
+| slow_cold, 3.0 V, -40 C | 2.567 V | 2.800 V |
+| slow_hot, 3.0 V, 125 C | 2.334 V | 2.535 V |
+| fast_hot, 3.6 V, 125 C | 2.502 V | 2.502 V |
 
-These are the operating points of the outbuf_amp bench (`signoff sim signoff/prescaler.toml outbuf_amp --corner C`, schematic).
+These are from the outbuf_amp bench (`signoff sim signoff/prescaler.toml outbuf_amp --corner C -j 1`, and `--at vdd=3.6`), with the bias block in place.
 
 ## Sizing
 
@@ -32,25 +33,27 @@ These are the operating points of the outbuf_amp bench (`signoff sim signoff/pre
 - EF2 runs at about 0.55 mA (2.54k), enough to slew C1 in series with the pair's input (about 45 fF) by 0.2 V in 15 ps.
 - R1 and R2 set the DC ratio and keep the divider's resistance at 2.0k, so the pair's base current costs only a quarter of the DC ratio. Larger resistors cost less lift current but took half of it at slow_hot.
 - Four pair devices per side keep the input near 65 fF, so 150 fF of C1 passes 0.7 of the swing.
-- Five vbt tails give 5.9 mA, and the 2.64k resistor adds 0.4 to 0.6 mA that grows with the tail node, so the collectors sit lower at 3.6 V.
+- Three vbt tails give 3.6 mA and a 463 ohm rppd resistor about 2.8 mA at tt. The resistor's current is the tail node over rppd, so its part of the common-mode drop follows the loads' sheet resistance and grows with VCC. With five vbt tails and 2.64k the drop moved 90 mV against the pair's emitters between the resistor corners.
 - 217 ohm loads and a 28 ohm common-mode resistor give 41 ohm of transfer into the 100 ohm load and hold the pair between the VBC limit at 3.0 V, -40 C and the VCE limit at 3.6 V.
 
-The buffer draws 8.50 mA at tt (outbuf_amp, schematic) against 8.69 mA for the coupled buffer it replaces.
+The buffer draws 8.62 mA at tt (outbuf_amp), 7.00 mA at slow_cold and 10.68 mA at fast_hot, against 8.69 mA at tt for the coupled buffer of the first cut.
 
 ## Results
 
-Block bench outbuf_amp (schematic, bias block in place, collector-level square of 225 mV behind 190 ohm, 4 GHz, first edge at t = 0 from the held state):
+Block bench outbuf_amp (bias block in place, collector-level square of 225 mV behind 190 ohm, 4 GHz, first edge at t = 0 from the held state), with the three-tail design:
 
 | corner | amplitude | first high half | duty error | pair VCE at 3.6 V | pair VBC at 3.0 V, -40 C | tail VBC at 3.0 V, -40 C |
 |---|---|---|---|---|---|---|
-| tt | 250 mV | 224 mV | 0.21 % | 1.38 V | 138 mV | 144 mV |
-| slow_cold | 255 mV | 218 mV | 0.23 % | 1.34 V | 218 mV | 212 mV |
-| slow_hot | 225 mV | 169 mV | 0.09 % | 1.29 V | 218 mV | 212 mV |
-| fast_hot | 236 mV | 215 mV | 0.24 % | 1.41 V | 53 mV | 83 mV |
+| tt | 252.8 mV | 224.8 mV | 0.21 % | 1.320 V | 92.7 mV | 104.2 mV |
+| slow_cold | 230.5 mV | 203.4 mV | 0.24 % | 1.331 V | 136.9 mV | 168.1 mV |
+| slow_hot | 221.9 mV | 167.5 mV | 0.09 % | 1.216 V | 136.9 mV | 168.1 mV |
+| fast_hot | 268.0 mV | 238.9 mV | 0.22 % | 1.284 V | 44.3 mV | 45.2 mV |
 
-The VCE column is from `--at vdd=3.6` and the VBC columns from `--at vdd=3.0 --at temp=-40`. The pair's VBC at 3.0 V, -40 C peaks on the first edge after the held state (218 mV at slow_cold against 154 mV settled), where the edge ratio runs ahead of the DC ratio.
+The VCE column is from `--at vdd=3.6` and the VBC columns from `--at vdd=3.0 --at temp=-40` (slow_hot then runs the slow_cold case). The largest buffer VCE at 3.6 V is the tail's at fast_hot, 1.316 V.
 
-Whole circuit (schematic):
+The whole-circuit runs below are of the earlier revision with five vbt tails and a schematic core; the signed-off figures of the present design are in the README's results table.
+
+Whole circuit, earlier revision (schematic):
 
 | run | command | result |
 |---|---|---|
@@ -68,7 +71,7 @@ The coupled buffer took 13.5 to 20.8 cycles from the forced states at slow_hot. 
 
 ## Waveforms
 
-We dumped tapp/tapn, e1p, e2p/e2n, the pair bases and the pins from the outbuf_amp runs at slow_cold and slow_hot (schematic) and read them over the first half-periods after the held state. Differential values at the middle of each half-period:
+Earlier revision, five vbt tails. We dumped tapp/tapn, e1p, e2p/e2n, the pair bases and the pins from the outbuf_amp runs at slow_cold and slow_hot (schematic) and read them over the first half-periods after the held state. Differential values at the middle of each half-period:
 
 | time | slow_cold bases | slow_cold pins | slow_hot bases | slow_hot pins |
 |---|---|---|---|---|
@@ -82,7 +85,10 @@ The followers copy the input from the first edge (e1p steps 221 mV and e2p 205 m
 
 ## Margins
 
+The first three items are of the earlier revision (schematic core, five vbt tails).
+
 - Amplitude in div24 is 200.5 mV at fast_hot and 203.9 mV at slow_hot, at the 200 mV aim and 50 mV over the 150 mV row. It is the buffer's smallest margin. The block bench gives 236 mV at fast_hot, so the core's own output at bcs and 125 C is smaller than the bench's 225 mV square, and drawn wiring on the core output will take more.
-- The vbt tails reach 239.5 mV of forward VBC at 3.0 V, -40 C in the whole-circuit stress run, 10 mV under the 250 mV aim and 60 mV under the 300 mV row. With the reference at 220 uA they move with vbt like every tail (see doc/blocks/bias.md).
+- The three vbt tails reach 168.1 mV of forward VBC at 3.0 V, -40 C in the block bench (slow_cold) with the present design.
+- The vbt tails reached 239.5 mV of forward VBC at 3.0 V, -40 C in the whole-circuit stress run, 10 mV under the 250 mV aim and 60 mV under the 300 mV row. With the reference at 220 uA they move with vbt like every tail (see doc/blocks/bias.md).
 - The pair stays under VCE 1.41 V at 3.6 V, 40 mV under the 1.45 V aim.
 - Start-up no longer depends on the buffer's time constant. A 20 % error in C1 or the divider changes only the first half-period's amplitude.
