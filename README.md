@@ -2,43 +2,61 @@
 
 This is hard IP for a 24 GHz FMCW radar sensor on IHP SG13G2. It takes the VCO's differential sine at 24 GHz from 50 ohm per side, AC-coupled on chip, and hands a 4 GHz differential clock to the on-chip synthesizer, into 100 ohm in parallel with 50 fF. It runs from 3.0 to 3.6 V over -40 to 125 C, biased by a 200 uA reference current.
 
-The divider is synchronous and static. Three master-slave ECL flip-flops of npn13G2 form a twisted ring of six current-mode latches, which divides by 6. The first master's track stage is a majority of three equal pairs, D1 = MAJ(Q1, ~Q2, ~Q3), so the unused 010/101 loop falls into the divide-by-6 cycle within one clock and the ring needs no reset.
+The divider is synchronous and static. Three master-slave ECL flip-flops of npn13G2 form a twisted ring of six current-mode latches, which divides by 6. The first master's track stage is a majority of three equal pairs, D1 = MAJ(Q1, ~Q2, ~Q3), so the unused 010/101 loop falls into the divide-by-6 cycle within one clock and the ring needs no reset. The divider core is drawn by a short gdstk script (doc/layout.md), and every row below is simulated on its extraction.
 
 ```
- inp/inn --cap_cmim--> LIMITER --ckp/ckn--> cap_cmim --> FOLLOWERS --> six LATCHES (twisted ring) --divp/divn--> OUTBUF --> outp/outn
-  (50 ohm per side)     4+4 Nx=1 pair,                  (one pair      M1* S1 M2 S2 M3 S3                       EF1, cap_cmim,   100 ohm || 50 fF
-                        rsil loads, EFs                  per DFF)      * majority gate in M1                    EF2, diff pair
+ inp/inn --cap_cmim--> LIMITER --ckp/ckn--> [ DIVIDER CORE, drawn                                     ] --divp/divn--> OUTBUF --> outp/outn
+  (50 ohm per side)     4+4 Nx=1 pair,       cap_cmim --> FOLLOWERS --> six LATCHES (twisted ring)              EF1, EF2, DC      100 ohm || 50 fF
+                        rsil loads, EFs      (one pair per flip-flop)   M1* S1 M2 S2 M3 S3                      level shift,
+                                                                        * majority gate in M1                   diff pair
  iref --> BIAS: beta-helper mirror gives vbt (every tail), dividers with Vbe diodes give vfb (followers) and vin (limiter bases)
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/prescaler.toml` on the schematic netlists (estimated wire loads, no layout yet), at the four corners of the locked limits: tt (3.3 V, 27 C), slow_cold (wcs, 3.0 V, -40 C), slow_hot (wcs, 3.0 V, 125 C) and fast_hot (bcs, 3.6 V, 125 C). The worst value over the corners is given.
+Every figure below comes from `signoff run signoff/prescaler.toml` in the CI run of commit edfa4e1, on a clean clone. The divider core is its drawn layout's C-only extraction (tagged extracted); the limiter, output buffer and bias are schematics with estimated wire loads. signoff words every row of this configuration "met on the schematic", because three of its four cells are schematics; the netlist it simulates for the core is the Magic extraction. The worst value over the four corners of the locked limits is given: tt (3.3 V, 27 C), slow_cold (wcs, 3.0 V, -40 C), slow_hot (wcs, 3.0 V, 125 C) and fast_hot (bcs, 3.6 V, 125 C).
 
-| row | limit | worst, schematic | where |
+| row | limit | worst, extracted core | where |
 |---|---|---|---|
-| function_tt, period error at 24 GHz, 100 mV | at most 5 % | 0.0046 % | tt |
-| div24_100mv | at most 5 % | 0.066 % | slow_cold |
-| div24_duty | 45 to 55 % | 50.19 % | slow_cold |
-| div24_vout | at least 150 mV | 203.3 mV | slow_hot |
-| div24_40mv | at most 5 % | 0.074 % | slow_hot |
-| div24_40mv_mismatch, 20 samples per corner | at most 5 % | 0.465 % | slow_hot, sample 11 |
-| div24_700mv | at most 5 % | 0.108 % | slow_hot |
-| div30_100mv | at most 5 % | 0.125 % | fast_hot |
-| start_8_states | at most 24 input cycles | 20.76 cycles | slow_hot |
-| vce_max at 3.6 V | at most 1.5 V | 1.435 V (limiter pair) | slow_cold at 3.6 V |
-| no_saturation at 3.0 V, -40 C | at most 300 mV | 275.2 mV (latch tail) | slow_cold |
-| power at 3.3 V, 27 C | at most 125 mW | 96.9 mW | tt |
-| bias_stability | at least 60 deg | 69.6 deg | fast_hot |
+| function_tt, period error at 24 GHz, 100 mV | at most 5 % | 0.0201 % | tt |
+| div24_100mv | at most 5 % | 0.0407 % | slow_hot |
+| div24_duty | 45 to 55 % | 49.76 % | slow_hot |
+| div24_vout | at least 150 mV | 215.8 mV | slow_hot |
+| div24_40mv | at most 5 % | 0.0415 % | slow_hot |
+| div24_40mv_mismatch, 20 samples per corner | at most 5 % | 100 % on sample 3 (divides by 7); the other 79 samples 0.0457 % at worst | slow_hot, unmet |
+| div24_700mv | at most 5 % | 0.0437 % | slow_hot |
+| div30_100mv | at most 5 % | 0.0766 % | slow_hot |
+| start_8_states | at most 24 input cycles | 12.55 cycles | slow_hot |
+| vce_max at 3.6 V | at most 1.5 V | 1.4349 V | slow_cold |
+| no_saturation at 3.0 V, -40 C | at most 300 mV | 263.1 mV | slow_cold |
+| power at 3.3 V, 27 C | at most 125 mW | 111.2 mW | tt |
+| bias_stability | at least 60 deg | 71.3 deg | fast_hot |
 | model_agreement, model_chirp | 3 dB, 0 slips | not built yet | |
-| div40_200mv (stretch, typical) | at most 5 % | 0.146 % | tt |
-| div24_15mv (stretch, typical) | at most 5 % | 0.033 % | tt |
 
-Two rows of the project's own configuration cover cases of the design review: bias_devices_vce (largest VCE in the bias block at 3.6 V, 1.414 V at fast_hot against 1.5 V) and core_free_running (the ring free-runs with no clock, 3.82 GHz at slow_cold against at least 3.8 GHz). The planted fault majority_removed (tests/faults/majority_removed.patch) reduces the majority gate to a plain track pair, and start_8_states then scores 49 cycles, because 010 and 101 never settle.
+The drawn core alone is signed off by `signoff run signoff/core.toml` (kind analog): drc and lvs pass, and core_div24 (24 GHz at 100 mV differential on the core's clock inputs through 100 ohm per side) gives 0.0038 % at worst (fast_hot; 0.0017 to 0.0038 % over the four corners). The core measures 106.3 um by 117.0 um (12433 um2) against a 120 um by 120 um budget, and its extraction carries 576 fF of wiring.
 
-The stretch benches were also run at the other corners with `signoff sim`, on the schematic. div24_15mv divides everywhere (0.058 % worst, slow_cold). div40_200mv divides at slow_cold and fast_hot but not at slow_hot, where the output period is wrong (100 %).
+Project rows: bias_devices_vce 1.384 V at fast_hot (at most 1.5 V), core_free_running 4.07 GHz at slow_hot (at least 3.8 GHz), start_core_settle (the ring's own correction) 6.19 input cycles at slow_hot (at most 12), reference_tolerance_vbc (220 uA, 3.0 V, -40 C) 293.3 mV at slow_cold (at most 300 mV) and reference_tolerance_vce (180 uA, 3.6 V) 1.4488 V at fast_hot (at most 1.5 V).
 
-One whole-circuit run (div24 at tt) takes about 9 s of wall time on one core. Two whole CI runs on a clean clone took 3 min 46 s and 4 min 14 s on 8 cores, of which `signoff run` took 223 s and 250 s, including 74 s and 80 s for the planted fault.
+Planted faults, both caught in that CI run: majority_removed patches latch_fix.spice and the layout script, rebuilds the layout and fails start_8_states by value (92 input cycles at every corner); clock_branch_wrong_phase puts xs2's clock pair on the master's phase in the layout script and fails lvs.
+
+The stretch rows were printed at tt: div40_200mv 0.0817 % and div24_15mv 0.0254 %.
+
+## Recorded runs
+
+These run outside CI, and their results are committed with their generators.
+
+| run | command | record | result |
+|---|---|---|---|
+| crossings of the specification's ranges | `make crossings` | doc/crossings.md | every block bench ran; reference_tolerance_vbc misses by 1.6 mV (301.6 mV) with bcs bipolars against wcs resistors |
+| VCE and forward VBC at 4, 8 and 16 GHz, 700 mV | `make stress-sweep` | doc/stress_sweep.md | within 1.5 V and 300 mV everywhere it ran (1.459 V, 280.9 mV at worst); fast_hot at 4 GHz did not converge |
+| the drawn core's wiring scaled by 1, 1.5 and 2 | `make wireload` | doc/wireload.md | every speed row holds at k = 1; at k = 1.5 div30_100mv and core_free_running fail at the slow corners, and at k = 2 ten row and corner pairs fail |
+| start with 20 mismatch samples at slow_cold | `signoff sim signoff/prescaler.toml start --corner slow_cold --samples 20` | doc/blocks/core.md | pins 11.28 to 12.43 input cycles, core 6.03 to 6.09 |
+
+The misses of these runs are listed in signoff/pending.
+
+## Run time
+
+One div24 run at tt on the extracted core takes about 37 s of wall time on one core. The CI run of commit edfa4e1 took 23 min 50 s in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1336 s and `signoff run signoff/core.toml` 74 s.
 
 ## Pins
 
@@ -52,15 +70,15 @@ One whole-circuit run (div24 at tt) takes about 9 s of wall time on one core. Tw
 
 ## Commands
 
-The main bench (div24 at tt, printing its figures):
+The main bench (div24 at tt on the extracted core, printing its figures):
 
     make sim
 
-The tests (pytest on the measurement code, then `signoff run` whole on every configuration in signoff/):
+The tests (builds the drawn core from source, runs pytest on the measurement code, then `signoff run` whole on every configuration in signoff/):
 
     make test
 
-The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, make, and Python 3 with numpy and pytest (`pip install -r requirements.txt`). Only a SIGNOFF PASS verdict is signed off. Today the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, make, the KLayout Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, and Python 3 with numpy, pytest and gdstk (`pip install -r requirements.txt`). Only a SIGNOFF PASS verdict is signed off. Today the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed in signoff/pending, which CI prints.
 
 The IP has no synthesised logic: no reset, mode pin or register. Its only logic is the ECL ring, judged at transistor level, so no logic testbench, reset test or OpenROAD flow applies.
 
@@ -69,17 +87,20 @@ The IP has no synthesised logic: no reset, mode pin or register. Its only logic 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the top prescaler.spice |
-| benches/ | whole-circuit decks (generated by benches/make_decks.py), the stress and bias command benches, and block benches in benches/blocks/ |
-| prescaler_meas/ | measurement code: wrdata reader, edge counter, period error, duty cycle, settle cycles, supply power, sensitivity bisection |
+| layout/ | the core's layout scripts: kit PCells into a device file, the gdstk script, a cell check and the plot |
+| benches/ | whole-circuit decks and the core's deck (generated by benches/make_decks.py), the stress and bias command benches, and block benches in benches/blocks/ |
+| prescaler_meas/ | measurement code: wrdata reader, edge counter, lock and period error, duty cycle, settle cycles, supply power, sensitivity bisection |
 | tables/ | npn13G2 gm/IC, fT and Vbe tables, generated by tools/devtables.py |
+| tools/ | table generator and the recorded runs (crossings, stress sweep, wiring margin) |
 | tests/ | pytest tests, self-made cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and one note per design failure |
+| doc/ | design review table, layout note, block notes, recorded runs and one note per design failure |
 
 ## Budgets not met
 
-These are budgets of the plan rather than rows of the specification, and every row above is met without them. Each figure is from the block benches on the schematic.
+These are budgets of the plan rather than rows of the specification. Each figure names its bench or run, all with the extracted core.
 
-- Limiter gain at 24 GHz is 7.1 dB at slow_hot (limiter_gain), against a 12 dB budget, and its -3 dB bandwidth is 19 GHz against 35 GHz.
-- The clock at the core's clock-pair bases with 40 mV in is 36 to 48 mV per side (limiter_swing), against a 50 mV budget. The core divides down to 16 mV per side at the follower inputs, which is why div24_40mv still holds.
-- The limiter draws 7.4 mA at tt (24.5 mW) against a planned 13 mW, most of it in the common-mode bleed.
-- The ring free-runs at 5.56 GHz at fast_hot (core_free), just above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
+- The limiter gives 6.4 dB at 24 GHz at slow_hot and 17.3 GHz of -3 dB bandwidth (limiter_gain, with the extracted core as its load), against 12 dB and 35 GHz.
+- The clock at the core's clock-pair bases with 40 mV in is 30 mV per side at slow_hot (limiter_swing), against a 50 mV budget. This is what div24_40mv_mismatch misses on (doc/failures/core-mismatch-window.md).
+- Supply power at tt is 111.2 mW (power row, CI run) against the 105 mW we aimed at, within the 125 mW row. The core runs 1.8 mA latches and 1.2 mA followers for its wiring.
+- The ring free-runs at 5.55 GHz at fast_hot (core_free_running in the CI run), 0.05 GHz above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
+- The core's wiring margin: with the extraction's wiring scaled by 1.5, div30_100mv fails at slow_hot (doc/wireload.md).
