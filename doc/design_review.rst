@@ -170,9 +170,11 @@ and the test or run that now covers it.
        1.2 mA, sized on the extraction itself. Every row holds at k = 1. At
        k = 1.5 div30_100mv (slow_hot) and core_free_running (slow_cold,
        slow_hot) fail, and at k = 2 ten row and corner pairs fail, all at
-       the slow corners and tt. Holding k = 2 would take about 1.5 times the
-       latch current, about 18 mW more on 111.2 mW, past the power row; the
-       misses are listed in signoff/pending.
+       the slow corners and tt. Two faster sizings (2.4 mA with 80 ohm
+       loads, and 90 ohm loads) slip at 40 mV at fast_hot with the wiring as
+       drawn and fail div30_100mv at slow_hot at k = 2
+       (doc/failures/core-wiring-margin.md); the misses are listed in
+       signoff/pending.
      - every row on the extracted core; doc/wireload.md (make wireload, the
        extraction's wiring scaled by 1, 1.5 and 2)
    * - DR21

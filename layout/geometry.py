@@ -44,11 +44,17 @@ def draw_devices(devices, folder, out):
     if not python:
         raise SystemExit("PYTHON_EXE is not set; it must name the Python with the klayout module")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
+    # The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
+    # layouts built at once (a fault's copy beside the project) would delete each other's files.
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, TMPDIR=str(scratch.resolve()))
     for name, pcell, parameters in sorted(devices):
         part = folder / f"{name}.gds"
         # one PCell per process, because the kit's PCells keep state between calls
         subprocess.run([python, str(Path(__file__).with_name("pcell.py")), name, pcell,
-                        json.dumps(dict(parameters)), str(part)], check=True, stdout=subprocess.DEVNULL)
+                        json.dumps(dict(parameters)), str(part)], check=True, stdout=subprocess.DEVNULL,
+                       env=environment)
         for cell in gdstk.read_gds(str(part)).cells:
             if cell.name == name:
                 library.add(cell)

@@ -103,4 +103,4 @@ These are budgets of the plan rather than rows of the specification. Each figure
 - The clock at the core's clock-pair bases with 40 mV in is 30 mV per side at slow_hot (limiter_swing), against a 50 mV budget. This is what div24_40mv_mismatch misses on (doc/failures/core-mismatch-window.md).
 - Supply power at tt is 111.2 mW (power row, CI run) against the 105 mW we aimed at, within the 125 mW row. The core runs 1.8 mA latches and 1.2 mA followers for its wiring.
 - The ring free-runs at 5.55 GHz at fast_hot (core_free_running in the CI run), 0.05 GHz above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
-- The core's wiring margin: with the extraction's wiring scaled by 1.5, div30_100mv fails at slow_hot (doc/wireload.md).
+- The core's wiring margin: with the extraction's wiring scaled by 1.5, div30_100mv fails at slow_hot (doc/wireload.md), and two faster sizings were no better (doc/failures/core-wiring-margin.md).

@@ -49,6 +49,6 @@ At 24 GHz and 40 mV in, slow_hot, the limiter hands the core 37 to 38 mV per sid
 ## Margins
 
 - Free-running: 7 % above the 3.8 GHz row at slow_hot (4.07 GHz), the slowest corner; at fast_hot the ring runs at 5.55 GHz, at the top of the plan's 3.8 to 5.5 GHz window.
-- Wiring: with every wiring capacitor of the extraction scaled by k (doc/wireload.md), every row holds at k = 1. At k = 1.5 div30_100mv fails at slow_hot and core_free_running falls to 3.74 GHz at slow_cold and 3.55 GHz at slow_hot. At k = 2, div24_100mv, div24_40mv, div24_duty, start_8_states and start_core_settle fail at slow_hot, div30_100mv at slow_cold and slow_hot, and core_free_running at tt, slow_cold and slow_hot. The margin is therefore less than half the drawn wiring again at the slow corners. From k = 1 to k = 2 the ring's free-running frequency at slow_hot falls by 0.77, so the wiring is about 30 % of each node's capacitance. Holding k = 2 would take about 1.3 times the core's speed at slow_hot (more for div30_100mv, which already fails at k = 1.5); at these swings that is about 1.5 times the latch current, on larger devices since an Nx=1 device peaks in fT near 2 mA, or about 18 mW more on the 111.2 mW of today, past the 125 mW power row. The other lever is a limiter and clock tree that leave the latches more clock at slow_hot. The k = 1.5 and k = 2 misses are listed in signoff/pending.
+- Wiring: with every wiring capacitor of the extraction scaled by k (doc/wireload.md), every row holds at k = 1. At k = 1.5 div30_100mv fails at slow_hot and core_free_running falls to 3.74 GHz at slow_cold and 3.55 GHz at slow_hot. At k = 2, div24_100mv, div24_40mv, div24_duty, start_8_states and start_core_settle fail at slow_hot, div30_100mv at slow_cold and slow_hot, and core_free_running at tt, slow_cold and slow_hot. The margin is therefore less than half the drawn wiring again at the slow corners. From k = 1 to k = 2 the ring's free-running frequency at slow_hot falls by 0.77, so the wiring is about 30 % of each node's capacitance. A faster core does not fix it. At 2.4 mA with 80 ohm loads (121.1 mW) the ring free-runs at 4.27 GHz at slow_hot with the wiring doubled, but at 7.18 GHz at fast_hot with the wiring as drawn, where it slips at 40 mV and from the forced states; 90 ohm loads at 1.8 mA fail at 40 mV at fast_hot the same way, and both fail div30_100mv at slow_hot at k = 2 (doc/failures/core-wiring-margin.md). The margin needs a core whose speed spreads less over the corners, or more clock at the clock-pair bases. The k = 1.5 and k = 2 misses are listed in signoff/pending.
 - Start: the ring corrects itself within 6.2 input cycles at every corner, against the 12 cycle row, and within 6.1 cycles on all 20 mismatch samples at slow_cold.
 - M1: its data pairs reach 293.3 mV of forward VBC at 220 uA, 3.0 V, -40 C (slow_cold) and 301.6 mV at the crossing of bcs bipolars with wcs resistors, listed in signoff/pending (doc/failures/core-m1-vbc-crossing.md).
