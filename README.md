@@ -39,7 +39,7 @@ Project rows: bias_devices_vce 1.384 V at fast_hot (at most 1.5 V), core_free_ru
 
 Planted faults, both caught in that CI run: majority_removed patches latch_fix.spice and the layout script, rebuilds the layout and fails start_8_states by value (92 input cycles at every corner); clock_branch_wrong_phase puts xs2's clock pair on the master's phase in the layout script and fails lvs.
 
-The stretch rows were printed at tt: div40_200mv 0.0817 % and div24_15mv 0.0254 %.
+The stretch rows were printed at tt in that CI run: div40_200mv 0.0817 % and div24_15mv 0.0254 %.
 
 ## Recorded runs
 
@@ -56,7 +56,7 @@ The misses of these runs are listed in signoff/pending.
 
 ## Run time
 
-One div24 run at tt on the extracted core takes about 37 s of wall time on one core. The CI run of commit edfa4e1 took 23 min 50 s in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1336 s and `signoff run signoff/core.toml` 74 s.
+One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The CI run of commit edfa4e1 took 23 min 50 s in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1336 s and `signoff run signoff/core.toml` 74 s.
 
 ## Pins
 
@@ -99,8 +99,8 @@ The IP has no synthesised logic: no reset, mode pin or register. Its only logic 
 
 These are budgets of the plan rather than rows of the specification. Each figure names its bench or run, all with the extracted core.
 
-- The limiter gives 6.4 dB at 24 GHz at slow_hot and 17.3 GHz of -3 dB bandwidth (limiter_gain, with the extracted core as its load), against 12 dB and 35 GHz.
-- The clock at the core's clock-pair bases with 40 mV in is 30 mV per side at slow_hot (limiter_swing), against a 50 mV budget. This is what div24_40mv_mismatch misses on (doc/failures/core-mismatch-window.md).
+- The limiter gives 6.4 dB at 24 GHz at slow_hot and 17.3 GHz of -3 dB bandwidth (`signoff sim signoff/prescaler.toml limiter_gain --corner slow_hot -j 1`, with the extracted core as its load), against 12 dB and 35 GHz.
+- The clock at the core's clock-pair bases with 40 mV in is 30 mV per side at slow_hot (`signoff sim signoff/prescaler.toml limiter_swing --corner slow_hot -j 1`, extracted core), against a 50 mV budget. This is what div24_40mv_mismatch misses on (doc/failures/core-mismatch-window.md).
 - Supply power at tt is 111.2 mW (power row, CI run) against the 105 mW we aimed at, within the 125 mW row. The core runs 1.8 mA latches and 1.2 mA followers for its wiring.
 - The ring free-runs at 5.55 GHz at fast_hot (core_free_running in the CI run), 0.05 GHz above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
 - The core's wiring margin: with the extraction's wiring scaled by 1.5, div30_100mv fails at slow_hot (doc/wireload.md), and two faster sizings were no better (doc/failures/core-wiring-margin.md).
