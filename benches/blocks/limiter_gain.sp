@@ -33,6 +33,7 @@ meas ac gain_1g_db find gain at=1e9
 meas ac gain_24g_db find gain at=24e9
 meas ac gain_pins_24g_db find gain_pins at=24e9
 meas ac gain_core_24g_db find gain_core at=24e9
+meas ac gain_core_1g_db find gain_core at=1e9
 
 * bandwidth from the passband peak, since the input coupling rolls off below 0.1 GHz
 let peak_db = vecmax(gain)
