@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload
+.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload output-sweep datasheet
 
 # MAIN BENCH
 sim: layout
@@ -44,9 +44,17 @@ K ?= 1 1.5 2
 wireload: layout
 	$(PYTHON) tools/wireload.py $(K)
 
+output-sweep: layout
+	$(PYTHON) tools/output_sweep.py
+
 # GENERATED FILES
 decks:
 	$(PYTHON) benches/make_decks.py
 
 tables:
 	$(PYTHON) tools/devtables.py
+
+# Plots from the recorded CSV files in doc/data/ alone; PLOTS=output makes just that one.
+PLOTS ?=
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py $(PLOTS)
