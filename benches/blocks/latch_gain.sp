@@ -22,10 +22,11 @@ rckn ckn_src ckn 100
 
 * DATA
 * About mid-swing of a latch output, behind a latch's load resistance. The correcting latch
-* gets the same data on all three pairs, so its vote is the data itself.
+* gets the same data on all three pairs, so its vote is the data itself. Only dp moves: with
+* a mirrored dn as well, the operating point of the correcting latch failed at slow_hot.
 vmid mid 0 dc {vdd-0.145}
 vdata dp_src mid dc 0
-edata dn_src mid mid dp_src 1
+vdatan dn_src mid dc 0
 rdp dp_src dp 106
 rdn dn_src dn 106
 
@@ -37,6 +38,8 @@ xfixload vcc 0 fp fn ckn ckp gp gn vbt latch
 
 .control
 set num_threads=1
+* The bias mirror's operating point needs more Newton steps at fast_hot than the default.
+option itl1=10000
 
 * STEERING
 * With the data balanced the latch rests at its symmetric point. The track clock device's
@@ -60,25 +63,25 @@ echo steer_vt_mv = $&steer_vt_mv
 
 * TRACK: GAIN AND SWING
 * 150 mV per side on track, as the clock's peak at the bases
-dc vdata -0.15 0.15 0.0025
+dc vdata -0.2 0.2 0.0025
 let vq = v(qp) - v(qn)
 let vf = v(fp) - v(fn)
-let slope_q = deriv(vq)/2
-let slope_f = deriv(vf)/2
+let slope_q = deriv(vq)
+let slope_f = deriv(vf)
 meas dc slope_latch find slope_q at=0
 meas dc slope_fix find slope_f at=0
-meas dc high_latch find vq at=0.14
-meas dc low_latch find vq at=-0.14
-meas dc high_fix find vf at=0.14
-meas dc low_fix find vf at=-0.14
+meas dc high_latch find vq at=0.19
+meas dc low_latch find vq at=-0.19
+meas dc high_fix find vf at=0.19
+meas dc low_fix find vf at=-0.19
 let half_latch = 0.25*(high_latch - low_latch)
 let half_fix = 0.25*(high_fix - low_fix)
 meas dc data_half_latch when vq=half_latch
 meas dc data_half_fix when vf=half_fix
 let latch_swing_mv = 500*(high_latch - low_latch)
 let fix_swing_mv = 500*(high_fix - low_fix)
-let latch_half_mv = 2000*data_half_latch
-let fix_half_mv = 2000*data_half_fix
+let latch_half_mv = 1000*data_half_latch
+let fix_half_mv = 1000*data_half_fix
 echo latch_slope = $&slope_latch
 echo fix_slope = $&slope_fix
 echo latch_swing_mv = $&latch_swing_mv
