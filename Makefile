@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload
+.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload noise
 
 # MAIN BENCH
 sim: layout
@@ -43,6 +43,9 @@ stress-sweep: layout
 K ?= 1 1.5 2
 wireload: layout
 	$(PYTHON) tools/wireload.py $(K)
+
+noise: layout
+	$(PYTHON) tools/noise_estimate.py
 
 # GENERATED FILES
 decks:
