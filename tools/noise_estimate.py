@@ -121,7 +121,8 @@ def write_report(limiter, latch, slope):
         rows.append((f"clock slope at the bases' zero crossing, {amplitude} mV in",
                      f"{value:.3e} V/s ({value * 1e-9:.1f} mV/ps)", slope_kind))
     for amplitude in AMPLITUDES:
-        rows.append((f"additive jitter sigma_t, {amplitude} mV in", f"{sigma[amplitude] * 1e15:.1f} fs rms", derived_kind))
+        rows.append((f"additive jitter sigma_t, {amplitude} mV in", f"{sigma[amplitude] * 1e15:.1f} fs rms",
+                     derived_kind))
     for amplitude in AMPLITUDES:
         rows.append((f"phase-noise floor at 4 GHz, {amplitude} mV in", f"{floor_dbc(sigma[amplitude]):.1f} dBc/Hz",
                      derived_kind))
@@ -164,11 +165,12 @@ def write_report(limiter, latch, slope):
         "clock pair (xcore.k1p, xcore.k1n), which stands for S3's because the three follower pairs are alike. It "
         "includes the base current noise of the latches on that pair. The second is the latch's own noise "
         "referred to its clock pair. Both of its clock bases sit on one node, so the differential drive is ideal "
-        "and its base current noise is not counted twice. The latch rests at a balanced clock (both clock bases at vck) with its data opposite to "
-        "its outputs, and the outputs are held at mid-swing, where the hold pair is balanced as it is at an "
-        "output edge. With open outputs a latch at a balanced clock simply follows its data, so it has no rest "
-        "point that moves with the clock. The differential current into the held outputs carries the track "
-        "clock device's current and the noise of every device and load at the outputs. It is divided by the "
+        "and its base current noise is not counted twice. The latch rests at a balanced clock (both clock bases "
+        "at vck) with its data switched, and its outputs are held at mid-swing, where the hold pair is balanced "
+        "as it is at an output edge. With open outputs a latch at a balanced clock simply follows its data, "
+        "so it has no rest point that moves with the clock. The differential current into the held outputs "
+        "carries the track clock device's current and the noise of every device and load at the outputs. It is "
+        "divided by the "
         "clock pair's transconductance at 24 GHz, because the 24 GHz clock is what moves the edge. The latch is "
         "the schematic, since the drawn core is flat after extraction. The C-only extraction adds only "
         "capacitance, which is noiseless, so the drawn latch has the same noise sources. Both parts are "
