@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload output-sweep datasheet
+.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload output-sweep noise datasheet
 
 # MAIN BENCH
 sim: layout
@@ -46,6 +46,9 @@ wireload: layout
 
 output-sweep: layout
 	$(PYTHON) tools/output_sweep.py
+
+noise: layout
+	$(PYTHON) tools/noise_estimate.py
 
 # GENERATED FILES
 decks:
