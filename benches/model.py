@@ -11,6 +11,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -18,11 +20,12 @@ import make_decks                                                          # noq
 from netlist import ROOT, levels_above                                     # noqa: E402
 from prescaler_meas.chirp import chirp_slips_from_file                     # noqa: E402
 from prescaler_meas.division import judge_division                         # noqa: E402
+from prescaler_meas.edges import transition_times                         # noqa: E402
 from prescaler_meas.sensitivity import (BisectionError, minimum_amplitude,  # noqa: E402
                                         minimum_amplitude_batched)
 from prescaler_meas.waveform import MeasurementError, read_wrdata          # noqa: E402
 
-BLOCKS = ["core_free", "limiter_gain", "limiter_limit", "latch_gain", "outbuf_gain"]
+BLOCKS = ["core_free", "core_edge", "limiter_gain", "limiter_limit", "latch_gain", "outbuf_gain"]
 MODEL_SOURCES = [ROOT / "model" / "prescaler.sv", ROOT / "model" / "prescaler_tb.sv"]
 
 CURVE = [(4 + 2 * index) * 1e9 for index in range(15)]      # 4 to 32 GHz
@@ -37,6 +40,10 @@ TRANSISTOR_SPAN_DB = 8.0        # first bracket about the model's figure
 TRANSISTOR_POINTS = 4           # transistor runs in parallel in each round after the first
 MODEL_WORKERS = 4
 TAU_START = 10e-12
+PLAIN_LATCHES = ["vs1", "vm2", "vs2", "vm3", "vs3"]
+EDGE_WINDOW = (1.0e-9, 2.5e-9)     # s, where core_edge and its model run read the edges
+STEERING_RANGE = (1.0, 6.0)     # the clock pair's DC steering slope times this factor
+STEERING_STEPS = 10
 FIX_CLOCK_RATIO = 2 / 3         # latch_fix: two hold clock devices against three track devices
 TRACK_DATA = 0.19               # V, differential data at which latch_gain reads the swing
 BUFFER_DATA = 0.38              # V, the same for outbuf_gain
@@ -94,7 +101,22 @@ def run_block(name, folder, header, netlist_text):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
+    if name == "core_edge":
+        figures["edge_ps"] = 1e12 * latch_edge_time(work / "core_edge.txt")
     return figures
+
+
+def latch_edge_time(path):
+    """Mean 10-90 % rise and fall time of the five plain latches' outputs in the edge window."""
+    data = read_wrdata(path, PLAIN_LATCHES)
+    window = (data["time"] >= EDGE_WINDOW[0]) & (data["time"] <= EDGE_WINDOW[1])
+    times = []
+    for name in PLAIN_LATCHES:
+        rises, falls = transition_times(data["time"][window], data[name][window])
+        if len(rises) < 1 or len(falls) < 1:
+            raise MeasurementError(f"{path}: {name} has {len(rises)} rises and {len(falls)} falls in the edge window")
+        times.extend([*rises, *falls])
+    return float(np.mean(times))
 
 
 def need(figures, bench, *names):
@@ -180,14 +202,19 @@ class Model:
         if done.returncode != 0:
             raise MeasurementError(f"iverilog failed: {done.stderr.strip()}")
 
-    def run(self, name, fin, amplitude, duration, fstop=None):
-        """Runs the model; returns its waveform file and the CPU seconds it took."""
+    def run(self, name, fin, amplitude, duration, fstop=None, core=False):
+        """Runs the model; returns its waveform file and the CPU seconds it took.
+
+        With core set, the source drives ckp - ckn directly, as in the core's own bench.
+        """
         work = self.folder / name
         work.mkdir(exist_ok=True)
         command = ["vvp", "-n", str(self.folder / "prescaler.vvp"), f"+fin={fin:.9g}",
                    f"+amplitude={amplitude:.9g}", f"+duration={duration:.9g}", "+out=wave.txt"]
         if fstop is not None:
             command.append(f"+fstop={fstop:.9g}")
+        if core:
+            command.append("+core")
         _, seconds = run_timed(command, work)
         return work / "wave.txt", seconds
 
@@ -208,6 +235,17 @@ class Model:
         if len(rising) < 3:
             raise MeasurementError("the model's ring does not free-run")
         return (len(rising) - 1) / (rising[-1] - rising[0])
+
+    def calibrate_time_constant(self, values, free):
+        """Sets LATCH_TAU so that the ring free-runs at the core's frequency, and builds."""
+        values["LATCH_TAU"] = TAU_START
+        self.build(values)
+        values["LATCH_TAU"] = TAU_START * self.free_running() / free
+        self.build(values)
+
+    def core_edge(self, amplitude):
+        path, _ = self.run("core_edge", 24e9, amplitude, EDGE_WINDOW[1], core=True)
+        return 1e12 * latch_edge_time(path)
 
     def sensitivity(self, fin):
         """Minimum amplitude (V, or None above the search) and the CPU seconds of the search."""
@@ -309,13 +347,40 @@ def main():
         figures = dict(zip(BLOCKS, pool.map(lambda name: run_block(name, folder, header, netlist_text), BLOCKS)))
     values, free = parameters(figures)
 
-    # TIME CONSTANT FROM THE FREE-RUNNING CORE
-    # With the clock at rest the ring's equations scale with the latches' time constant alone.
+    # TIME CONSTANT AND STEERING FROM THE DRAWN CORE
+    # With the clock at rest the ring's equations scale with the latches' time constant alone,
+    # so the free-running frequency gives tau. The clock pair's slope from latch_gain is a DC
+    # figure; in the running core the clock steers more softly, which shows in the latches'
+    # edges under core_edge's clock. The slope and both offsets are scaled by one factor, which
+    # keeps the shares at rest, until the model's edges under the same clock match.
     model = Model(folder)
-    model.build(values)
-    values["LATCH_TAU"] = TAU_START * model.free_running() / free
-    model.build(values)
+    clock_amplitude, core_edge_ps = need(figures["core_edge"], "core_edge", "clock_mv", "edge_ps")
+    clock_amplitude /= 1e3
+    steering = {name: values[name] for name in ("CLOCK_VT", "LATCH_OFFSET", "FIX_OFFSET")}
+
+    def edge_at(factor):
+        for name, value in steering.items():
+            values[name] = value * factor
+        model.calibrate_time_constant(values, free)
+        return model.core_edge(clock_amplitude)
+
+    low, high = STEERING_RANGE
+    low_edge, high_edge = edge_at(low), edge_at(high)
+    if not low_edge <= core_edge_ps <= high_edge:
+        raise MeasurementError(f"the core's edges ({core_edge_ps:.1f} ps) lie outside the model's "
+                               f"{low_edge:.1f} to {high_edge:.1f} ps over steering factors {low:g} to {high:g}")
+    for _ in range(STEERING_STEPS):
+        middle = 0.5 * (low + high)
+        if edge_at(middle) < core_edge_ps:
+            low = middle
+        else:
+            high = middle
+    factor = 0.5 * (low + high)
+    model_edge = edge_at(factor)
     model_free = model.free_running()
+    print(f"core_edge_ps = {core_edge_ps:.2f}")
+    print(f"model_core_edge_ps = {model_edge:.2f}")
+    print(f"steering_factor = {factor:.3f}")
     for name, value in values.items():
         print(f"parameter {name} = {value:.6g}")
     print(f"free_ghz = {free / 1e9:.4f}")

@@ -104,9 +104,44 @@ module outbuf #(
     always @(posedge tick) z <= z + STEP / TAU * (SWING * $tanh(GAIN * q / SWING) - z);
 endmodule
 
-// PRESCALER
+// DIVIDER CORE
 // Masters track while c > 0, slaves while c < 0. The ring closes from S3 to M1 crossed, and M1
 // votes on ~Q3, Q1 and ~Q2.
+module divider_core #(
+    parameter real STEP = 2e-13,
+    parameter real FOLLOWER_LOSS = 0.8,
+    parameter real FOLLOWER_TAU = 3e-12,
+    parameter real LATCH_GAIN = 1.8,
+    parameter real LATCH_SWING = 0.19,
+    parameter real FIX_GAIN = 3.0,
+    parameter real FIX_SWING = 0.21,
+    parameter real LATCH_TAU = 10e-12,
+    parameter real LATCH_OFFSET = 0.02,
+    parameter real FIX_OFFSET = -0.01,
+    parameter real CLOCK_VT = 0.026,
+    parameter real START = -0.04       // every latch forced to this output at t = 0, V (state 000)
+) (
+    input  logic tick,
+    input  wire real y,                // ckp - ckn
+    output wire real ck,               // at the clock-pair bases
+    output wire real m1, s1, m2, s2, m3, s3
+);
+    wire real slave_ck;
+
+    follower #(FOLLOWER_LOSS, FOLLOWER_TAU, STEP) xfollower (tick, y, ck);
+    assign slave_ck = -ck;
+
+    latch_fix #(FIX_GAIN, FIX_SWING, LATCH_TAU, FIX_OFFSET, CLOCK_VT, STEP, START) xm1 (tick, -s3, s1, -s2, ck, m1);
+    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xs1 (tick, m1, slave_ck, s1);
+    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xm2 (tick, s1, ck, m2);
+    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xs2 (tick, m2, slave_ck, s2);
+    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xm3 (tick, s2, ck, m3);
+    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xs3 (tick, m3, slave_ck, s3);
+endmodule
+
+// PRESCALER
+// The core's own bench drives the followers directly: with core_only set, ckin stands in for
+// the limiter's output.
 module prescaler #(
     parameter real STEP = 2e-13,
     parameter real LIMITER_GAIN = 4.0,
@@ -124,29 +159,21 @@ module prescaler #(
     parameter real CLOCK_VT = 0.026,
     parameter real BUFFER_GAIN = 1.5,
     parameter real BUFFER_SWING = 0.25,
-    parameter real BUFFER_TAU = 10e-12,
-    parameter real START = -0.04       // every latch forced to this output at t = 0, V (state 000)
+    parameter real BUFFER_TAU = 10e-12
 ) (
     input  logic tick,
+    input  logic core_only,
     input  wire real vin,
+    input  wire real ckin,
     output wire real ck,
-    output wire real q3,
+    output wire real m1, s1, m2, s2, m3, s3,
     output real  vout
 );
-    wire real y, slave_ck;
-    wire real m1, s1, m2, s2, m3, s3;
+    wire real y, clock;
 
     limiter #(LIMITER_GAIN, LIMITER_SWING, LIMITER_TAU, STEP) xlimiter (tick, vin, y);
-    follower #(FOLLOWER_LOSS, FOLLOWER_TAU, STEP) xfollower (tick, y, ck);
-    assign slave_ck = -ck;
-
-    latch_fix #(FIX_GAIN, FIX_SWING, LATCH_TAU, FIX_OFFSET, CLOCK_VT, STEP, START) xm1 (tick, -s3, s1, -s2, ck, m1);
-    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xs1 (tick, m1, slave_ck, s1);
-    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xm2 (tick, s1, ck, m2);
-    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xs2 (tick, m2, slave_ck, s2);
-    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xm3 (tick, s2, ck, m3);
-    latch #(LATCH_GAIN, LATCH_SWING, LATCH_TAU, LATCH_OFFSET, CLOCK_VT, STEP, START) xs3 (tick, m3, slave_ck, s3);
-    assign q3 = s3;
-
+    assign clock = core_only ? ckin : y;
+    divider_core #(STEP, FOLLOWER_LOSS, FOLLOWER_TAU, LATCH_GAIN, LATCH_SWING, FIX_GAIN, FIX_SWING,
+                   LATCH_TAU, LATCH_OFFSET, FIX_OFFSET, CLOCK_VT) xcore (tick, clock, ck, m1, s1, m2, s2, m3, s3);
     outbuf #(BUFFER_GAIN, BUFFER_SWING, BUFFER_TAU, STEP) xbuffer (tick, s3, vout);
 endmodule

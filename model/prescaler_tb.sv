@@ -8,7 +8,9 @@ module prescaler_tb;
     localparam real STEP = STEP_FS * 1e-15;
 
     logic tick = 1'b0;
-    real vin, ck, q3, vout;
+    logic core_only = 1'b0;
+    real vin, ck, vout;
+    real m1, s1, m2, s2, m3, s3;
     real fin, fstop, amplitude, duration, frequency, phase, time_s;
     integer samples, every, file, step;
     string out;
@@ -20,7 +22,8 @@ module prescaler_tb;
         .LATCH_GAIN(LATCH_GAIN), .LATCH_SWING(LATCH_SWING), .FIX_GAIN(FIX_GAIN), .FIX_SWING(FIX_SWING),
         .LATCH_TAU(LATCH_TAU), .LATCH_OFFSET(LATCH_OFFSET), .FIX_OFFSET(FIX_OFFSET), .CLOCK_VT(CLOCK_VT),
         .BUFFER_GAIN(BUFFER_GAIN), .BUFFER_SWING(BUFFER_SWING), .BUFFER_TAU(BUFFER_TAU)
-    ) dut (.tick(tick), .vin(vin), .ck(ck), .q3(q3), .vout(vout));
+    ) dut (.tick(tick), .core_only(core_only), .vin(vin), .ckin(vin), .ck(ck),
+           .m1(m1), .s1(s1), .m2(m2), .s2(s2), .m3(m3), .s3(s3), .vout(vout));
 
     initial begin
         if (!$value$plusargs("fin=%f", fin)) $fatal(1, "no +fin");
@@ -29,10 +32,12 @@ module prescaler_tb;
         if (!$value$plusargs("out=%s", out)) $fatal(1, "no +out");
         if (!$value$plusargs("fstop=%f", fstop)) fstop = fin;
         if (!$value$plusargs("every=%d", every)) every = 5;
+        // +core drives ckp - ckn directly with the source, as the core's own bench does
+        if ($test$plusargs("core")) core_only = 1'b1;
 
         file = $fopen(out, "w");
         if (file == 0) $fatal(1, "cannot write %s", out);
-        $fwrite(file, "time vsrc vck vcore vout\n");
+        $fwrite(file, "time vsrc vck vcore vout vs1 vm2 vs2 vm3 vs3\n");
 
         // SOURCE
         // The phase is integrated, so a chirp's frequency runs linearly from fin to fstop.
@@ -42,7 +47,8 @@ module prescaler_tb;
         for (step = 0; step <= samples; step = step + 1) begin
             time_s = step * STEP;
             if (step % every == 0)
-                $fwrite(file, "%.6e %.6e %.6e %.6e %.6e\n", time_s, vin, ck, q3, vout);
+                $fwrite(file, "%.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", time_s, vin, ck, s3,
+                        vout, s1, m2, s2, m3, s3);
             frequency = fin + (fstop - fin) * time_s / duration;
             phase = phase + 2.0 * PI * frequency * STEP;
             vin = amplitude * $sin(phase);

@@ -87,3 +87,30 @@ def crossings(time, signal, hysteresis, rising=True):
     """Times of the counted edges in one direction."""
     edges = find_edges(time, signal, hysteresis)
     return edges.rising() if rising else edges.falling()
+
+
+def transition_times(time, signal, low_share=0.1, high_share=0.9):
+    """Rise times (low_share to high_share of the swing) and fall times (back again).
+
+    The swing is the record's own minimum and maximum. Levels are crossed by linear
+    interpolation, and a transition counts only where the signal goes from one level to
+    the other without turning back through the first.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(signal, dtype=float)
+    top, bottom = np.max(value), np.min(value)
+    if not top > bottom:
+        raise ValueError("flat signal")
+    low = bottom + low_share * (top - bottom)
+    high = bottom + high_share * (top - bottom)
+    low_times, low_directions = zero_crossings(time, value - low)
+    high_times, high_directions = zero_crossings(time, value - high)
+    events = sorted([(t, "low", d) for t, d in zip(low_times, low_directions)]
+                    + [(t, "high", d) for t, d in zip(high_times, high_directions)])
+    rises, falls = [], []
+    for (first_time, first_level, first_direction), (second_time, second_level, second_direction) in zip(events, events[1:]):
+        if first_level == "low" and second_level == "high" and first_direction == RISING == second_direction:
+            rises.append(second_time - first_time)
+        if first_level == "high" and second_level == "low" and first_direction == FALLING == second_direction:
+            falls.append(second_time - first_time)
+    return np.asarray(rises), np.asarray(falls)

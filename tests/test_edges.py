@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from prescaler_meas.edges import FALLING, RISING, crossings, find_edges, zero_crossings
+from prescaler_meas.edges import FALLING, RISING, crossings, find_edges, transition_times, zero_crossings
 
 FREQUENCY = 24e9
 
@@ -96,3 +96,57 @@ def test_edges_alternate_and_use_their_zero_crossings():
 def test_hysteresis_must_be_positive():
     with pytest.raises(ValueError):
         crossings([0, 1], [0, 1], 0)
+
+
+# TRANSITION TIMES
+
+def trapezoid(edge, period=200e-12, step=0.1e-12, periods=5):
+    """Square wave between -1 and 1 with linear edges `edge` long from -1 to 1."""
+    time = np.arange(0.0, periods * period, step)
+    phase = np.mod(time, period)
+    half = period / 2
+    value = np.where(phase < edge, -1 + 2 * phase / edge,
+                     np.where(phase < half, 1.0,
+                              np.where(phase < half + edge, 1 - 2 * (phase - half) / edge, -1.0)))
+    return time, value
+
+
+def test_transition_times_of_linear_edges():
+    time, value = trapezoid(20e-12)
+    rises, falls = transition_times(time, value)
+    assert len(rises) >= 4 and len(falls) >= 4
+    assert np.allclose(rises, 16e-12, atol=0.05e-12)   # 10 to 90 % of a 20 ps edge
+    assert np.allclose(falls, 16e-12, atol=0.05e-12)
+
+
+def test_transition_times_tell_slow_from_fast_edges():
+    time, value = trapezoid(20e-12)
+    slow_time, slow = trapezoid(40e-12)
+    assert np.mean(transition_times(slow_time, slow)[0]) == pytest.approx(2 * np.mean(transition_times(time, value)[0]), rel=1e-3)
+
+
+def test_transition_times_keep_rise_and_fall_apart():
+    # rises 10 ps, falls 30 ps, so swapped edges would show
+    time = np.arange(0.0, 1e-9, 0.1e-12)
+    phase = np.mod(time, 200e-12)
+    value = np.where(phase < 10e-12, -1 + 2 * phase / 10e-12,
+                     np.where(phase < 100e-12, 1.0,
+                              np.where(phase < 130e-12, 1 - 2 * (phase - 100e-12) / 30e-12, -1.0)))
+    rises, falls = transition_times(time, value)
+    assert np.allclose(rises, 8e-12, atol=0.05e-12)
+    assert np.allclose(falls, 24e-12, atol=0.05e-12)
+
+
+def test_a_runt_is_no_transition():
+    time, value = trapezoid(20e-12)
+    runt = (time > 450e-12) & (time < 470e-12)
+    value = value.copy()
+    value[runt] = 0.0        # a dip to mid-swing inside a high half
+    rises, falls = transition_times(time, value)
+    assert np.allclose(rises, 16e-12, atol=0.05e-12)
+    assert np.allclose(falls, 16e-12, atol=0.05e-12)
+
+
+def test_transition_times_of_a_flat_signal_fail():
+    with pytest.raises(ValueError):
+        transition_times(np.arange(10.0), np.zeros(10))

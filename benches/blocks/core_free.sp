@@ -27,11 +27,11 @@ cload outp outn 50f
 .control
 set num_threads=1
 save v(qp) v(qn) i(vcoremeter)
-tran 0.5p 5n
+tran 0.5p 6n
 
 let vq = v(qp) - v(qn)
-meas tran swing pp vq from=2n to=5n
-meas tran icore avg i(vcoremeter) from=2n to=5n
+meas tran swing pp vq from=2n to=6n
+meas tran icore avg i(vcoremeter) from=2n to=6n
 let icore_ma = 1000*icore
 let swing_mv = 500*swing
 echo core_ma = $&icore_ma

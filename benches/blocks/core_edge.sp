@@ -1,0 +1,55 @@
+divider core edges under a 24 GHz clock, for the model
+.include ../../spice/bias.spice
+.include ../../spice/divcore.spice
+.include ../../spice/outbuf.spice
+
+* SUPPLY AND REFERENCE
+vsupply vcc 0 {vdd}
+iref vcc refin dc 200u
+xbias vcc 0 refin vbt vfb vin bias
+
+* CLOCK, 50 MV PER SIDE THROUGH 100 OHM PER SIDE
+* as in the drawn core's own bench, benches/core.sp
+vsrcp srcp 0 dc {vdd/2} sin({vdd/2} 0.05 24e9 0 0 0)
+vsrcn srcn 0 dc {vdd/2} sin({vdd/2} 0.05 24e9 0 0 180)
+rsrcp srcp ckp 100
+rsrcn srcn ckn 100
+
+xcore vcc 0 ckp ckn qp qn vbt vfb divcore
+
+* OUTPUT BUFFER AND SYNTHESIZER INPUT
+xbuf vcc 0 qp qn outp outn vbt vfb outbuf
+rload outp outn 100
+cload outp outn 50f
+
+* FORCED STATE 000, 40 MV APART ABOUT MID-SWING
+.ic v(xcore.m1p)={vdd-0.165} v(xcore.m1n)={vdd-0.125}
+.ic v(xcore.q1p)={vdd-0.165} v(xcore.q1n)={vdd-0.125}
+.ic v(xcore.m2p)={vdd-0.165} v(xcore.m2n)={vdd-0.125}
+.ic v(xcore.q2p)={vdd-0.165} v(xcore.q2n)={vdd-0.125}
+.ic v(xcore.m3p)={vdd-0.165} v(xcore.m3n)={vdd-0.125}
+.ic v(qp)={vdd-0.165} v(qn)={vdd-0.125}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ckp) v(ckn) v(xcore.k1p) v(xcore.k1n) v(xcore.q1p) v(xcore.q1n) v(xcore.m2p) v(xcore.m2n)
++ v(xcore.q2p) v(xcore.q2n) v(xcore.m3p) v(xcore.m3n) v(qp) v(qn)
+tran 0.5p 2.5n 0 0.5p
+let vck = v(ckp) - v(ckn)
+let vbase = v(xcore.k1p) - v(xcore.k1n)
+let vs1 = v(xcore.q1p) - v(xcore.q1n)
+let vm2 = v(xcore.m2p) - v(xcore.m2n)
+let vs2 = v(xcore.q2p) - v(xcore.q2n)
+let vm3 = v(xcore.m3p) - v(xcore.m3n)
+let vs3 = v(qp) - v(qn)
+meas tran ck_pp pp vck from=1.5n to=2.5n
+meas tran base_pp pp vbase from=1.5n to=2.5n
+let clock_mv = 500*ck_pp
+let base_mv = 500*base_pp
+echo clock_mv = $&clock_mv
+echo base_mv = $&base_mv
+wrdata core_edge.txt vck vbase vs1 vm2 vs2 vm3 vs3
+.endc
+.end
