@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload output-sweep noise datasheet
+.PHONY: sim test pytest layout signoff decks tables layout-plot crossings stress-sweep wireload output-sweep noise sensitivity datasheet
 
 # MAIN BENCH
 sim: layout
@@ -49,6 +49,9 @@ output-sweep: layout
 
 noise: layout
 	$(PYTHON) tools/noise_estimate.py
+
+sensitivity: layout
+	$(PYTHON) tools/sensitivity_record.py
 
 # GENERATED FILES
 decks:
