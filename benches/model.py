@@ -399,6 +399,8 @@ def main():
     write_curve(folder, [row[:4] for row in points])
     for fin, found, vout, error, _ in points:
         sens = "no division up to 1400 mV" if found is None else f"{found * 1e3:.3f} mV"
+        if found == SEARCH[0]:
+            sens = f"{found * 1e3:.3f} mV or less"
         print(f"model at {fin / 1e9:g} GHz: minimum {sens}, output {vout:.1f} mV at 100 mV in "
               f"(period error {error:.3g} %)")
     by_frequency = {fin: found for fin, found, *_ in points}

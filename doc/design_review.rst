@@ -58,7 +58,9 @@ and the test or run that now covers it.
      - serious
      - The model carries the limiter, coupling and follower loss, core and
        output buffer, each from its block bench at the same corner.
-     - model_agreement row (model not built yet, listed in signoff/pending)
+     - model_agreement row (model bench at tt, doc/model.md); the model's
+       clock at the bases is checked against the transistors' in
+       doc/failures/model-agreement.md
    * - DR6
      - Any single-level OR or AND of the ring outputs against a reference
        reduces to D1 = ~Q3, so the 010/101 loop keeps cycling.
@@ -80,8 +82,11 @@ and the test or run that now covers it.
      - A core fault patches the schematic and the layout script, and its
        build reruns the script.
      - faults check: majority_removed patches latch_fix.spice and
-       layout/divcore.py and rebuilds the layout; clock_branch_wrong_phase
-       patches the layout script alone and must fail lvs
+       layout/divcore.py and rebuilds the layout; latch_load_slip_div30 and
+       latch_load_slip_model patch latch.spice, whose sizes the layout
+       script reads, rebuild the layout and must fail div30_100mv and
+       model_sens30; clock_branch_wrong_phase patches the layout script
+       alone and must fail lvs
    * - DR9
      - 186 whole-circuit runs of 90 s each need 35 minutes on 8 cores.
      - serious
@@ -150,7 +155,8 @@ and the test or run that now covers it.
      - Windows are judged in input time. Any gap between output edges, or to
        the window's ends, longer than six input periods plus tolerance fails,
        as do fewer than four whole periods.
-     - tests/test_division.py (output that stops, output that sticks)
+     - tests/test_division.py (output that stops, output that sticks);
+       tests/test_chirp.py (output that stops halfway, never starts)
    * - DR19
      - Resistors and Vbe diodes cannot make vin's constant term, and a
        constant made from the reference current moves with the resistor

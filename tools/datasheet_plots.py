@@ -98,7 +98,7 @@ def plot_sensitivity(data, plots):
     axes.set_yscale("log")
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Minimum input amplitude (mV)")
-    axes.set_title(f"Sensitivity: model (line), {' and '.join(drawn)} (markers)")
+    axes.set_title(f"Sensitivity at tt: model of the extracted core (line), {' and '.join(drawn)} (markers)")
     axes.grid(which="both", alpha=0.3)
     axes.legend()
     save(figure, plots / "sensitivity.png", "model_curve.csv and transistor_sensitivity.csv")
@@ -120,7 +120,7 @@ def plot_output(data, plots):
     label = f"extracted, {CORNER}, {AMPLITUDE * 1e3:g} mV in"
     if model is not None:
         amplitude.plot(column(model, "fin_ghz"), column(model, "vout_mv"), color="tab:blue", label="model")
-        amplitude.set_title("Output amplitude: model (line), extracted core (markers)")
+        amplitude.set_title("Output at tt, 100 mV in: model (line), extracted core (markers)")
     else:
         amplitude.set_title("Output amplitude: extracted core (markers), model curve not recorded yet")
     divides = [row for row in sweep if row["period_err_pct"] < MISS_PCT]
@@ -161,7 +161,7 @@ def main(argv=None):
     unknown = [name for name in args.plots if name not in PLOTS]
     if unknown:
         parser.error(f"unknown plot {', '.join(unknown)}")
-    plt.rcParams.update({"font.size": 10, "axes.titlesize": 10})
+    plt.rcParams.update({"font.size": 10, "axes.titlesize": 9})
     try:
         for name in args.plots or PLOTS:
             PLOTS[name](args.data, args.out)
