@@ -43,7 +43,8 @@ TAU_START = 10e-12
 PLAIN_LATCHES = ["vs1", "vm2", "vs2", "vm3", "vs3"]
 EDGE_WINDOW = (1.0e-9, 2.5e-9)     # s, where core_edge and its model run read the edges
 STEERING_RANGE = (1.0, 6.0)     # the clock pair's DC steering slope times this factor
-STEERING_STEPS = 10
+STEERING_STEPS = 8
+TAU_RANGE = (1e-12, 30e-12)      # s, for a core that does not free-run
 FIX_CLOCK_RATIO = 2 / 3         # latch_fix: two hold clock devices against three track devices
 TRACK_DATA = 0.19               # V, differential data at which latch_gain reads the swing
 BUFFER_DATA = 0.38              # V, the same for outbuf_gain
@@ -140,8 +141,8 @@ def saturated_swing(output, gain, data):
 def parameters(figures):
     """Model parameters from the block benches' figures, all at this corner."""
     (free_ghz,) = need(figures["core_free"], "core_free", "free_ghz")
-    if free_ghz <= 0:
-        raise MeasurementError("the core does not free-run, so its time constant is unknown")
+    if free_ghz < 0:
+        raise MeasurementError(f"core_free printed {free_ghz} GHz")
     peak_db, bandwidth_ghz, clock_24g_db, core_24g_db = need(
         figures["limiter_gain"], "limiter_gain", "peak_gain_db", "bw_3db_ghz", "gain_24g_db", "gain_core_24g_db")
     limit_mv, base_limit_mv = need(figures["limiter_limit"], "limiter_limit", "limit_mv", "base_limit_mv")
@@ -244,8 +245,13 @@ class Model:
         self.build(values)
 
     def core_edge(self, amplitude):
+        """Mean edge time under core_edge's clock, in ps; infinite where a latch does not switch
+        both ways in the window, as a trial time constant that is far too long gives."""
         path, _ = self.run("core_edge", 24e9, amplitude, EDGE_WINDOW[1], core=True)
-        return 1e12 * latch_edge_time(path)
+        try:
+            return 1e12 * latch_edge_time(path)
+        except MeasurementError:
+            return math.inf
 
     def sensitivity(self, fin):
         """Minimum amplitude (V, or None above the search) and the CPU seconds of the search."""
@@ -265,6 +271,59 @@ class Model:
                 return SEARCH[0], spent[0]
             raise
         return found, spent[0]
+
+
+# CALIBRATION ON THE DRAWN CORE
+
+def calibrate(model, values, free, amplitude, core_edge_ps):
+    """Steering factor and tau from the core's free-running frequency and its edges under a clock.
+
+    With the clock at rest the ring's equations scale with the latches' time constant alone, so
+    the free-running frequency gives tau. The clock pair's slope from latch_gain is a DC figure;
+    in the running core the clock steers more softly, which shows in the latches' edges under
+    core_edge's clock. The slope and both offsets are scaled by one factor, which keeps the
+    shares at rest, until the model's edges under the same clock match.
+    """
+    steering = {name: values[name] for name in ("CLOCK_VT", "LATCH_OFFSET", "FIX_OFFSET")}
+
+    def edge_at(factor):
+        for name, value in steering.items():
+            values[name] = value * factor
+        model.calibrate_time_constant(values, free)
+        return model.core_edge(amplitude)
+
+    low, high = STEERING_RANGE
+    low_edge, high_edge = edge_at(low), edge_at(high)
+    if not low_edge <= core_edge_ps <= high_edge:
+        raise MeasurementError(f"the core's edges ({core_edge_ps:.1f} ps) lie outside the model's "
+                               f"{low_edge:.1f} to {high_edge:.1f} ps over steering factors {low:g} to {high:g}")
+    for _ in range(STEERING_STEPS):
+        middle = 0.5 * (low + high)
+        if edge_at(middle) < core_edge_ps:
+            low = middle
+        else:
+            high = middle
+    factor = 0.5 * (low + high)
+    return factor, edge_at(factor)
+
+
+def edge_time_constant(model, values, amplitude, core_edge_ps):
+    """tau from the core's edges alone, for a core that does not free-run, by bisection in log tau."""
+    def edge_at(tau):
+        values["LATCH_TAU"] = tau
+        model.build(values)
+        return model.core_edge(amplitude)
+
+    low, high = TAU_RANGE
+    if not edge_at(low) <= core_edge_ps <= edge_at(high):
+        raise MeasurementError(f"no time constant between {low:g} and {high:g} s gives the core's edges")
+    for _ in range(STEERING_STEPS):
+        middle = math.sqrt(low * high)
+        if edge_at(middle) < core_edge_ps:
+            low = middle
+        else:
+            high = middle
+    return edge_at(math.sqrt(low * high))
 
 
 # TRANSISTORS
@@ -348,36 +407,18 @@ def main():
     values, free = parameters(figures)
 
     # TIME CONSTANT AND STEERING FROM THE DRAWN CORE
-    # With the clock at rest the ring's equations scale with the latches' time constant alone,
-    # so the free-running frequency gives tau. The clock pair's slope from latch_gain is a DC
-    # figure; in the running core the clock steers more softly, which shows in the latches'
-    # edges under core_edge's clock. The slope and both offsets are scaled by one factor, which
-    # keeps the shares at rest, until the model's edges under the same clock match.
     model = Model(folder)
     clock_amplitude, core_edge_ps = need(figures["core_edge"], "core_edge", "clock_mv", "edge_ps")
-    clock_amplitude /= 1e3
-    steering = {name: values[name] for name in ("CLOCK_VT", "LATCH_OFFSET", "FIX_OFFSET")}
-
-    def edge_at(factor):
-        for name, value in steering.items():
-            values[name] = value * factor
-        model.calibrate_time_constant(values, free)
-        return model.core_edge(clock_amplitude)
-
-    low, high = STEERING_RANGE
-    low_edge, high_edge = edge_at(low), edge_at(high)
-    if not low_edge <= core_edge_ps <= high_edge:
-        raise MeasurementError(f"the core's edges ({core_edge_ps:.1f} ps) lie outside the model's "
-                               f"{low_edge:.1f} to {high_edge:.1f} ps over steering factors {low:g} to {high:g}")
-    for _ in range(STEERING_STEPS):
-        middle = 0.5 * (low + high)
-        if edge_at(middle) < core_edge_ps:
-            low = middle
-        else:
-            high = middle
-    factor = 0.5 * (low + high)
-    model_edge = edge_at(factor)
-    model_free = model.free_running()
+    if free > 0:
+        factor, model_edge = calibrate(model, values, free, clock_amplitude / 1e3, core_edge_ps)
+    else:
+        print("the core does not free-run with its clock at rest, so the latches' time constant comes from "
+              "core_edge's edges at the DC steering slope")
+        factor, model_edge = 1.0, edge_time_constant(model, values, clock_amplitude / 1e3, core_edge_ps)
+    try:
+        model_free = model.free_running()
+    except MeasurementError:
+        model_free = 0.0
     print(f"core_edge_ps = {core_edge_ps:.2f}")
     print(f"model_core_edge_ps = {model_edge:.2f}")
     print(f"steering_factor = {factor:.3f}")
@@ -385,7 +426,7 @@ def main():
         print(f"parameter {name} = {value:.6g}")
     print(f"free_ghz = {free / 1e9:.4f}")
     print(f"model_free_ghz = {model_free / 1e9:.4f}")
-    if abs(model_free / free - 1) > 0.01:
+    if free > 0 and abs(model_free / free - 1) > 0.01:
         raise MeasurementError("the model's ring misses the core's free-running frequency by over 1 %")
 
     # SENSITIVITY CURVE AND OUTPUT AMPLITUDE
@@ -403,7 +444,7 @@ def main():
             sens = f"{found * 1e3:.3f} mV or less"
         print(f"model at {fin / 1e9:g} GHz: minimum {sens}, output {vout:.1f} mV at 100 mV in "
               f"(period error {error:.3g} %)")
-    by_frequency = {fin: found for fin, found, *_ in points}
+    by_frequency = {fin: (found, seconds) for fin, found, _, _, seconds in points}
 
     # CHIRP
     start, stop, duration, amplitude = CHIRP
@@ -415,22 +456,27 @@ def main():
     print(f"chirp_slips = {chirp.slips}")
 
     # THE MODEL'S FIGURES
-    sens30 = by_frequency[30e9]
+    sens30 = by_frequency[30e9][0]
     if sens30 is None:
         print("the model does not divide 30 GHz up to 1400 mV, so sens30_mv is the search's upper bound")
         sens30 = SEARCH[1]
     print(f"sens30_mv = {sens30 * 1e3:.3f}")
-    model_fin, model_seconds = model.sensitivity(transistor_fin)
-    if model_fin is None:
-        raise MeasurementError(f"the model does not divide {transistor_fin / 1e9:g} GHz up to 1400 mV")
-    print(f"model_sens_mv = {model_fin * 1e3:.3f}")
+    if transistor_fin in by_frequency:
+        model_fin, model_seconds = by_frequency[transistor_fin]
+    else:
+        model_fin, model_seconds = model.sensitivity(transistor_fin)
+    if model_fin is not None:
+        print(f"model_sens_mv = {model_fin * 1e3:.3f}")
 
     # TRANSISTORS
-    # The row compares model and transistors at tt only, and one search costs about ten
+    # The row compares model and transistors at tt only, and one search costs about fourteen
     # whole-circuit runs, so the other corners skip it.
     if corner != "tt":
         print(f"transistor search skipped at {corner}: the agreement row is judged at tt")
         return 0
+    if model_fin is None:
+        raise MeasurementError(f"the model does not divide {transistor_fin / 1e9:g} GHz up to 1400 mV, "
+                               "so the transistor search has no first bracket")
     found, seconds = transistor_sensitivity(folder, header, netlist_text, transistor_fin, model_fin)
     error_db = abs(20 * math.log10(model_fin / found))
     print(f"transistor_sens_mv = {found * 1e3:.3f}")
@@ -439,7 +485,7 @@ def main():
         print(f"sens24_error_db = {error_db:.3f}")
     print(f"model_point_cpu_s = {model_seconds:.2f}")
     print(f"transistor_run_cpu_s = {sum(seconds) / len(seconds):.1f}")
-    print(f"transistor_runs_per_model_point = {sum(seconds) / len(seconds) / model_seconds:.2f}")
+    print(f"model_points_per_transistor_run = {sum(seconds) / len(seconds) / model_seconds:.2f}")
     return 0
 
 

@@ -8,7 +8,7 @@ module limiter #(
     parameter real GAIN = 4.0,         // small-signal, source to ckp - ckn
     parameter real SWING = 0.6,        // differential limit, V
     parameter real TAU = 8e-12,        // one pole, s
-    parameter real STEP = 2e-13
+    parameter real STEP = 4e-13
 ) (
     input  logic tick,
     input  wire real x,
@@ -24,7 +24,7 @@ endmodule
 module follower #(
     parameter real LOSS = 0.8,
     parameter real TAU = 3e-12,
-    parameter real STEP = 2e-13
+    parameter real STEP = 4e-13
 ) (
     input  logic tick,
     input  wire real x,
@@ -45,7 +45,7 @@ module latch #(
     parameter real TAU = 10e-12,
     parameter real OFFSET = 0.02,      // clock at which track and hold pairs share equally, V
     parameter real VT = 0.026,         // clock pair's steering slope, V
-    parameter real STEP = 2e-13,
+    parameter real STEP = 4e-13,
     parameter real INIT = 0.0          // forced output at t = 0, V
 ) (
     input  logic tick,
@@ -53,12 +53,13 @@ module latch #(
     input  wire real c,
     output real  v
 );
-    wire real share;
+    real share;
     initial v = INIT;
-    assign share = 1.0 / (1.0 + $exp(-(c - OFFSET) / VT));
-    always @(posedge tick)
+    always @(posedge tick) begin
+        share = 1.0 / (1.0 + $exp(-(c - OFFSET) / VT));
         v <= v + STEP / TAU * (SWING * (share * $tanh(GAIN * d / SWING)
                                         + (1.0 - share) * $tanh(GAIN * v / SWING)) - v);
+    end
 endmodule
 
 // CORRECTING LATCH
@@ -70,7 +71,7 @@ module latch_fix #(
     parameter real TAU = 10e-12,
     parameter real OFFSET = -0.01,
     parameter real VT = 0.026,
-    parameter real STEP = 2e-13,
+    parameter real STEP = 4e-13,
     parameter real INIT = 0.0
 ) (
     input  logic tick,
@@ -80,12 +81,13 @@ module latch_fix #(
     input  wire real c,
     output real  v
 );
-    wire real share, vote;
+    real share, vote;
     initial v = INIT;
-    assign share = 1.0 / (1.0 + $exp(-(c - OFFSET) / VT));
-    assign vote = ($tanh(GAIN * d / SWING) + $tanh(GAIN * a / SWING) + $tanh(GAIN * b / SWING)) / 3.0;
-    always @(posedge tick)
+    always @(posedge tick) begin
+        share = 1.0 / (1.0 + $exp(-(c - OFFSET) / VT));
+        vote = ($tanh(GAIN * d / SWING) + $tanh(GAIN * a / SWING) + $tanh(GAIN * b / SWING)) / 3.0;
         v <= v + STEP / TAU * (SWING * (share * vote + (1.0 - share) * $tanh(GAIN * v / SWING)) - v);
+    end
 endmodule
 
 // OUTPUT BUFFER
@@ -94,7 +96,7 @@ module outbuf #(
     parameter real GAIN = 1.5,
     parameter real SWING = 0.25,
     parameter real TAU = 10e-12,
-    parameter real STEP = 2e-13
+    parameter real STEP = 4e-13
 ) (
     input  logic tick,
     input  wire real q,
@@ -108,7 +110,7 @@ endmodule
 // Masters track while c > 0, slaves while c < 0. The ring closes from S3 to M1 crossed, and M1
 // votes on ~Q3, Q1 and ~Q2.
 module divider_core #(
-    parameter real STEP = 2e-13,
+    parameter real STEP = 4e-13,
     parameter real FOLLOWER_LOSS = 0.8,
     parameter real FOLLOWER_TAU = 3e-12,
     parameter real LATCH_GAIN = 1.8,
@@ -143,7 +145,7 @@ endmodule
 // The core's own bench drives the followers directly: with core_only set, ckin stands in for
 // the limiter's output.
 module prescaler #(
-    parameter real STEP = 2e-13,
+    parameter real STEP = 4e-13,
     parameter real LIMITER_GAIN = 4.0,
     parameter real LIMITER_SWING = 0.6,
     parameter real LIMITER_TAU = 8e-12,

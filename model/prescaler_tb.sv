@@ -4,7 +4,7 @@
 
 module prescaler_tb;
     localparam real PI = 3.141592653589793;
-    localparam integer STEP_FS = 200;
+    localparam integer STEP_FS = 400;
     localparam real STEP = STEP_FS * 1e-15;
 
     logic tick = 1'b0;
@@ -31,7 +31,7 @@ module prescaler_tb;
         if (!$value$plusargs("duration=%f", duration)) $fatal(1, "no +duration");
         if (!$value$plusargs("out=%s", out)) $fatal(1, "no +out");
         if (!$value$plusargs("fstop=%f", fstop)) fstop = fin;
-        if (!$value$plusargs("every=%d", every)) every = 5;
+        if (!$value$plusargs("every=%d", every)) every = 3;
         // +core drives ckp - ckn directly with the source, as the core's own bench does
         if ($test$plusargs("core")) core_only = 1'b1;
 
