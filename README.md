@@ -2,7 +2,7 @@
 
 This is hard IP for a 24 GHz FMCW radar sensor on IHP SG13G2. It takes the VCO's differential sine at 24 GHz from 50 ohm per side, AC-coupled on chip, and hands a 4 GHz differential clock to the on-chip synthesizer, into 100 ohm in parallel with 50 fF. It runs from 3.0 to 3.6 V over -40 to 125 C, biased by a 200 uA reference current.
 
-The divider is synchronous and static. Three master-slave ECL flip-flops of npn13G2 form a twisted ring of six current-mode latches, which divides by 6. The first master's track stage is a majority of three equal pairs, D1 = MAJ(Q1, ~Q2, ~Q3), so the unused 010/101 loop falls into the divide-by-6 cycle within one clock and the ring needs no reset. The divider core is drawn by a short gdstk script (doc/layout.md), and every row below is simulated on its extraction.
+The divider is synchronous and static. Three master-slave ECL flip-flops of npn13G2 form a twisted ring of six current-mode latches, which divides by 6. The first master's track stage is a majority of three equal pairs, D1 = MAJ(Q1, ~Q2, ~Q3), so the unused 010/101 loop falls into the divide-by-6 cycle within one clock and the ring needs no reset. The divider core is drawn by a short gdstk script (doc/layout.md), and every row below is simulated on its extraction. A real-number SystemVerilog model (model/, doc/model.md) takes its parameters from block benches at each corner and predicts the sensitivity curve and the output amplitude. The datasheet is doc/datasheet.md.
 
 ```
  inp/inn --cap_cmim--> LIMITER --ckp/ckn--> [ DIVIDER CORE, drawn                                     ] --divp/divn--> OUTBUF --> outp/outn
@@ -14,7 +14,7 @@ The divider is synchronous and static. Three master-slave ECL flip-flops of npn1
 
 ## Results
 
-Every figure below comes from `signoff run signoff/prescaler.toml` in the CI run of commit edfa4e1, on a clean clone. The divider core is its drawn layout's C-only extraction (tagged extracted); the limiter, output buffer and bias are schematics with estimated wire loads. signoff words every row of this configuration "met on the schematic", because three of its four cells are schematics; the netlist it simulates for the core is the Magic extraction. The worst value over the four corners of the locked limits is given: tt (3.3 V, 27 C), slow_cold (wcs, 3.0 V, -40 C), slow_hot (wcs, 3.0 V, 125 C) and fast_hot (bcs, 3.6 V, 125 C).
+Every figure below comes from `signoff run signoff/prescaler.toml` in the CI run of commit 8b6faba, on a clean clone. The divider core is its drawn layout's C-only extraction (tagged extracted); the limiter, output buffer and bias are schematics with estimated wire loads. signoff words every row of this configuration "met on the schematic", because three of its four cells are schematics; the netlist it simulates for the core is the Magic extraction. The worst value over the four corners of the locked limits is given: tt (3.3 V, 27 C), slow_cold (wcs, 3.0 V, -40 C), slow_hot (wcs, 3.0 V, 125 C) and fast_hot (bcs, 3.6 V, 125 C).
 
 | row | limit | worst, extracted core | where |
 |---|---|---|---|
@@ -31,13 +31,14 @@ Every figure below comes from `signoff run signoff/prescaler.toml` in the CI run
 | no_saturation at 3.0 V, -40 C | at most 300 mV | 263.1 mV | slow_cold |
 | power at 3.3 V, 27 C | at most 125 mW | 111.2 mW | tt |
 | bias_stability | at least 60 deg | 71.3 deg | fast_hot |
-| model_agreement, model_chirp | 3 dB, 0 slips | not built yet | |
+| model_agreement, model against transistors at 24 GHz | at most 3 dB | 1.344 dB (model 6.464 mV, transistors 7.546 mV) | tt |
+| model_chirp, 22 to 26 GHz at 100 mV | 0 slips | 0 slips (model) | tt |
 
 The drawn core alone is signed off by `signoff run signoff/core.toml` (kind analog): drc and lvs pass, and core_div24 (24 GHz at 100 mV differential on the core's clock inputs through 100 ohm per side) gives 0.0038 % at worst (fast_hot; 0.0017 to 0.0038 % over the four corners). The core measures 106.3 um by 117.0 um (12433 um2) against a 120 um by 120 um budget, and its extraction carries 576 fF of wiring.
 
-Project rows: bias_devices_vce 1.384 V at fast_hot (at most 1.5 V), core_free_running 4.07 GHz at slow_hot (at least 3.8 GHz), start_core_settle (the ring's own correction) 6.19 input cycles at slow_hot (at most 12), reference_tolerance_vbc (220 uA, 3.0 V, -40 C) 293.3 mV at slow_cold (at most 300 mV) and reference_tolerance_vce (180 uA, 3.6 V) 1.4488 V at fast_hot (at most 1.5 V).
+Project rows: bias_devices_vce 1.384 V at fast_hot (at most 1.5 V), core_free_running 4.07 GHz at slow_hot (at least 3.8 GHz), start_core_settle (the ring's own correction) 6.19 input cycles at slow_hot (at most 12), reference_tolerance_vbc (220 uA, 3.0 V, -40 C) 293.3 mV at slow_cold (at most 300 mV) and reference_tolerance_vce (180 uA, 3.6 V) 1.4488 V at fast_hot (at most 1.5 V), and model_sens30, the model's minimum input amplitude at 30 GHz, 23.2 mV at slow_hot (at most 100 mV; model).
 
-Planted faults, both caught in that CI run: majority_removed patches latch_fix.spice and the layout script, rebuilds the layout and fails start_8_states by value (92 input cycles at every corner); clock_branch_wrong_phase puts xs2's clock pair on the master's phase in the layout script and fails lvs.
+Planted faults, all caught in that CI run: majority_removed patches latch_fix.spice and the layout script, rebuilds the layout and fails start_8_states by value (92 input cycles at every corner); latch_load_slip draws the plain latches' loads at twice their length, which the layout script takes from latch.spice, and fails div30_100mv (100 % at slow_hot) and, as a second entry, model_sens30 (140.4 mV at slow_hot, so the model sees the slip); clock_branch_wrong_phase puts xs2's clock pair on the master's phase in the layout script and fails lvs.
 
 The stretch rows were printed at tt in that CI run: div40_200mv 0.0817 % and div24_15mv 0.0254 %.
 
@@ -52,15 +53,16 @@ These run outside CI, and their results are committed with their generators.
 | the drawn core's wiring scaled by 1, 1.5 and 2 | `make wireload` | doc/wireload.md | every speed row holds at k = 1; at k = 1.5 div30_100mv and core_free_running fail at the slow corners, and at k = 2 ten row and corner pairs fail |
 | division from 4 to 32 GHz at tt, 100 mV, extracted core | `make output-sweep` | doc/output_sweep.md, doc/data/output_sweep.csv | divides by 6 at all nine frequencies, with 0.0458 % period error at worst (32 GHz), duty 49.759 to 49.967 % and 238.95 to 258.35 mV out; 31 to 38 s of wall time per point, two at a time |
 | start with 20 mismatch samples at slow_cold | `signoff sim signoff/prescaler.toml start --corner slow_cold --samples 20` | doc/blocks/core.md | pins 11.28 to 12.43 input cycles, core 6.03 to 6.09 |
+| minimum input amplitude at 24 and 30 GHz, schematic and extracted, with the model's curve, tt | `make sensitivity` | doc/sensitivity.md, doc/data/transistor_sensitivity.csv, doc/data/model_curve.csv | transistors 7.566 and 2.224 mV extracted, 14.935 and 12.199 mV schematic; the model (then at a 0.2 ps step) within 1.22 and 3.65 dB extracted, 0.06 and 0.19 dB schematic |
 | additive jitter and phase-noise floor at tt | `make noise` | doc/noise.md | 92 fs rms per output edge at 100 mV in, a floor of -151.7 dBc/Hz at 4 GHz; an estimate from .noise at rest points and a transient slope, schematic limiter, latch and bias, extracted core |
 
 The misses of these runs are listed in signoff/pending.
 
-The datasheet's plots are drawn from these records alone by tools/datasheet_plots.py (`make datasheet`, or `make datasheet PLOTS=output` for one of them), which runs no simulation and stops on a missing or malformed CSV file. doc/plots/output.png shows the output sweep. Its model curve (doc/data/model_curve.csv) and the sensitivity plot wait for the model and the transistor sensitivity runs (doc/data/transistor_sensitivity.csv), which are not recorded yet.
+The datasheet's plots are drawn from these records alone by tools/datasheet_plots.py (`make datasheet`, or `make datasheet PLOTS=output` for one of them), which runs no simulation and stops on a missing or malformed CSV file: doc/plots/sensitivity.png from the sensitivity record and doc/plots/output.png from the output sweep and the model's curve.
 
 ## Run time
 
-One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The CI run of commit edfa4e1 took 23 min 50 s in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1336 s and `signoff run signoff/core.toml` 74 s.
+One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The CI run of commit 8b6faba took 1721 s (28 min 41 s) in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1637 s and `signoff run signoff/core.toml` 66 s. The model bench runs at every corner, and at tt it also searches the transistors' minimum amplitude at 24 GHz (about 14 whole-circuit runs).
 
 ## Pins
 
@@ -82,7 +84,7 @@ The tests (builds the drawn core from source, runs pytest on the measurement cod
 
     make test
 
-The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, make, the KLayout Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, and Python 3 with numpy, pytest, gdstk and matplotlib (`pip install -r requirements.txt`). Only a SIGNOFF PASS verdict is signed off. Today the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, make, the KLayout Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Icarus Verilog 13 (iverilog -g2012, vvp) for the model, and Python 3 with numpy, pytest, gdstk and matplotlib (`pip install -r requirements.txt`). Only a SIGNOFF PASS verdict is signed off. Today the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed in signoff/pending, which CI prints.
 
 The IP has no synthesised logic: no reset, mode pin or register. Its only logic is the ECL ring, judged at transistor level, so no logic testbench, reset test or OpenROAD flow applies.
 
@@ -92,10 +94,11 @@ The IP has no synthesised logic: no reset, mode pin or register. Its only logic 
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the top prescaler.spice |
 | layout/ | the core's layout scripts: kit PCells into a device file, the gdstk script, a cell check and the plot |
-| benches/ | whole-circuit decks and the core's deck (generated by benches/make_decks.py), the stress and bias command benches, and block benches in benches/blocks/ |
-| prescaler_meas/ | measurement code: wrdata reader, edge counter, lock and period error, duty cycle, settle cycles, supply power, sensitivity bisection |
+| model/ | the real-number model in SystemVerilog and its testbench |
+| benches/ | whole-circuit decks and the core's deck (generated by benches/make_decks.py), the stress, bias and model command benches, and block benches in benches/blocks/ |
+| prescaler_meas/ | measurement code: wrdata reader, edge counter, transition times, lock and period error, duty cycle, settle cycles, supply power, sensitivity bisection, chirp slip counter |
 | tables/ | npn13G2 gm/IC, fT and Vbe tables, generated by tools/devtables.py |
-| tools/ | table generator, the recorded runs (crossings, stress sweep, wiring margin, output sweep, noise estimate) and the datasheet plots |
+| tools/ | table generator, the recorded runs (crossings, stress sweep, wiring margin, output sweep, noise estimate, sensitivity) and the datasheet plots |
 | tests/ | pytest tests, self-made cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review table, layout note, block notes, recorded runs with their CSV data in doc/data/, plots in doc/plots/, and one note per design failure |
 

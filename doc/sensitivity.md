@@ -19,3 +19,5 @@ output amplitude at 100 mV in. In that run the model gives chirp_slips = 0 and
 sens30_mv = 1.461. One whole sensitivity point of the model (a bisection at 24 GHz)
 took 9.89 s of CPU time against 32.3 s for one
 transistor run, so a model point costs 0.31 of one transistor run.
+
+This record was made with the model at a time step of 0.2 ps (commit 5198132). The model now steps at 0.4 ps; in the CI run of commit 8b6faba its extracted figures at tt are 6.464 mV at 24 GHz and 1.487 mV at 30 GHz, against 7.546 mV for the transistors at 24 GHz. `make sensitivity` was not rerun since.

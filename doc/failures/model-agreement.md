@@ -12,4 +12,4 @@ The input chain agreed: at 8.8 mV in, the transistors put 19.5 mV on the clock-p
 
 ## Fix
 
-The bench measures the drawn core's latch edges under its own 24 GHz clock (benches/blocks/core_edge.sp) and scales the model's steering slope and offsets by the factor that gives the model the same edges, keeping the shares at rest and recalibrating tau at each step. At tt the factor is 1.71, and the model divides 24 GHz at 6.58 mV against the transistors' 7.57 mV (1.2 dB).
+The bench measures the drawn core's latch edges under its own 24 GHz clock (benches/blocks/core_edge.sp) and scales the model's steering slope and offsets by the factor that gives the model the same edges, keeping the shares at rest and recalibrating tau at each step. At tt the factor is 1.73, and the model divides 24 GHz at 6.46 mV against the transistors' 7.55 mV (1.34 dB, CI run of commit 8b6faba).
