@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the whole-circuit decks (benches/div*.sp, benches/start.sp) and the drawn core's deck (benches/core.sp)."""
+"""Writes the whole-circuit decks (benches/div*.sp) and the drawn core's deck (benches/core.sp).
+
+The start bench (benches/start.py) builds its eight decks at run time from start_deck.
+"""
 
 import sys
 from pathlib import Path
@@ -85,28 +88,21 @@ wrdata division.txt vsrc vpins vout isupply ireference vbt
 """
 
 START_CONTROL = """
-* FORCED FLIP-FLOP STATE
-.param q1=0 q2=0 q3=0
+* FORCED FLIP-FLOP STATE {state}
 {ics}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.divp) v(xdut.divn) v(xdut.vbt)
-{runs}.endc
-.end
-"""
-
-START_RUN = """alterparam q1={q1}
-alterparam q2={q2}
-alterparam q3={q3}
-reset
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 let vsrc = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let vcore = v(xdut.divp) - v(xdut.divn)
 let vbt = v(xdut.vbt)
-wrdata start_{state}.txt vsrc vout vcore vbt
+wrdata {results} vsrc vout vcore vbt
+.endc
+.end
 """
 
 
@@ -189,15 +185,16 @@ def division_deck(name, frequency, amplitude):
                                       split=1e3 * DIVISION_SPLIT, step=step, stop=stop))
 
 
-def start_deck(frequency, amplitude):
+def start_deck(state, cells, results, frequency=START[0], amplitude=START[1]):
+    """One forced state of the start bench, which writes the file results.
+
+    cells is deck text that brings in the models and defines the prescaler.
+    """
     step, stop = timing(frequency)
-    runs = ""
-    for state in range(8):
-        bits = f"{state:03b}"
-        runs += START_RUN.format(q1=bits[0], q2=bits[1], q3=bits[2], state=bits, step=step, stop=stop)
-    return (title("start", frequency, amplitude, "settling from each forced flip-flop state") + INCLUDE
+    return (title(f"start_{state}", frequency, amplitude, f"settling from flip-flop state {state}") + cells
             + CIRCUIT.format(half=amplitude / 2, frequency=frequency, iref=IREF)
-            + START_CONTROL.format(ics=forced_state(["q1", "q2", "q3"]), runs=runs))
+            + START_CONTROL.format(state=state, ics=forced_state(state), step=step, stop=stop,
+                                   results=results))
 
 
 def core_deck(frequency, amplitude):
@@ -212,7 +209,6 @@ def core_deck(frequency, amplitude):
 
 def decks():
     written = {f"{name}.sp": division_deck(name, *setting) for name, setting in DIVISION.items()}
-    written["start.sp"] = start_deck(*START)
     written["core.sp"] = core_deck(*CORE)
     return written
 

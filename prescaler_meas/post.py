@@ -1,4 +1,4 @@
-"""Post script of the division benches: reads the deck's wrdata files in $SIGNOFF_DIR."""
+"""Post script of the division benches, and the start bench's judge of one forced state."""
 
 import argparse
 import os
@@ -11,7 +11,6 @@ from .division import JUDGED_CYCLES, judge_division, settle_cycles, supply_power
 from .waveform import MeasurementError, read_wrdata
 
 DIVISION_FILE = "division.txt"
-START_PATTERN = "start_{state}.txt"
 STATES = ["000", "001", "010", "011", "100", "101", "110", "111"]
 MIN_TAIL_LINE = 0.5    # V on vbt at t = 0; a failed operating point starts the transient from zero
 
@@ -64,31 +63,39 @@ def divide(args):
     print(f"output_periods = {result.periods}")
 
 
-def start(args):
-    worst = {"settle_cycles": None, "core_settle_cycles": None}
-    for state in STATES:
-        name = START_PATTERN.format(state=state)
-        data = read_wrdata(run_folder() / name, ["vsrc", "vout", "vcore", "vbt"])
-        check_operating_point(data, name)
-        check_source(data, slice(None), args.amplitude)
-        pins = settle_cycles(data["time"], data["vsrc"], data["vout"], args.fin)
-        core = settle_cycles(data["time"], data["vsrc"], data["vcore"], args.fin)
-        print(f"state {state} settles after {pins:.2f} input cycles at the pins, {core:.2f} in the core")
-        for figure, cycles in (("settle_cycles", pins), ("core_settle_cycles", core)):
-            if worst[figure] is None or cycles > worst[figure]:
-                worst[figure] = cycles
-    for figure, cycles in worst.items():
-        print(f"{figure} = {cycles:.2f}")
+def check_length(data, stop, name):
+    # a run cut short would score its own length plus one, which can pass
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"{name} ends at {data['time'][-1] * 1e9:.4f} ns, "
+                               f"before the run's {stop * 1e9:.4f} ns")
+
+
+def start_state(path, fin, amplitude, stop):
+    """Input cycles until one forced state's run divides, at the pins and in the core."""
+    path = Path(path)
+    data = read_wrdata(path, ["vsrc", "vout", "vcore", "vbt"])
+    check_operating_point(data, path.name)
+    check_length(data, stop, path.name)
+    check_source(data, slice(None), amplitude)
+    pins = settle_cycles(data["time"], data["vsrc"], data["vout"], fin)
+    core = settle_cycles(data["time"], data["vsrc"], data["vcore"], fin)
+    return pins, core
+
+
+def worst_start(settling):
+    """The start figures, the worst over {state: (pins, core)}."""
+    return {"settle_cycles": max(pins for pins, _ in settling.values()),
+            "core_settle_cycles": max(core for _, core in settling.values())}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m prescaler_meas.post")
-    parser.add_argument("mode", choices=["divide", "start"])
+    parser.add_argument("mode", choices=["divide"])
     parser.add_argument("--fin", type=float, required=True, help="input frequency in Hz")
     parser.add_argument("--amplitude", type=float, help="differential source amplitude in V")
     args = parser.parse_args(argv)
     try:
-        {"divide": divide, "start": start}[args.mode](args)
+        divide(args)
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

@@ -58,51 +58,59 @@ def late_divider(time, change):
                     synth.divider_output(time, FREQUENCY))
 
 
-def write_start(folder, pins, core, amplitude=0.1):
-    time = synth.time_axis(FREQUENCY, CYCLES)
-    source = synth.sine(time, FREQUENCY, amplitude)
-    for state in post.STATES:
-        synth.write_wrdata(folder / post.START_PATTERN.format(state=state), {
-            "time": time, "vsrc": source, "vout": late_divider(time, pins.get(state, 0.0)),
-            "vcore": late_divider(time, core.get(state, 0.0)), "vbt": np.full_like(time, 1.18)})
+def write_state(path, pins=0.0, core=0.0, cycles=CYCLES, tail_line=1.18):
+    time = synth.time_axis(FREQUENCY, cycles)
+    synth.write_wrdata(path, {
+        "time": time, "vsrc": synth.sine(time, FREQUENCY, 0.1), "vout": late_divider(time, pins),
+        "vcore": late_divider(time, core), "vbt": np.full_like(time, tail_line)})
+    return path
 
 
-@pytest.mark.parametrize("pins, core", [({"010": 12.3, "110": 18.3}, {"001": 6.3, "101": 3.3}),
-                                        ({"010": 18.3, "110": 12.3}, {"001": 3.3, "101": 6.3})])
-def test_start_prints_the_worst_state_in_either_order(folder, capsys, pins, core):
-    write_start(folder, pins, core)
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 0
-    values = figures(capsys.readouterr().out)
-    assert values["settle_cycles"] == pytest.approx(18.3, abs=0.05)
-    assert values["core_settle_cycles"] == pytest.approx(6.3, abs=0.05)
+def judge_state(path):
+    return post.start_state(path, FREQUENCY, 0.1, CYCLES / FREQUENCY)
 
 
-def test_start_that_never_settles_scores_its_length_plus_one(folder, capsys):
-    write_start(folder, {"101": CYCLES}, {"101": CYCLES})
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 0
-    values = figures(capsys.readouterr().out)
-    assert values["settle_cycles"] == CYCLES + 1
-    assert values["core_settle_cycles"] == CYCLES + 1
+def test_start_state_reads_pins_and_core(tmp_path):
+    pins, core = judge_state(write_state(tmp_path / "start.txt", pins=12.3, core=6.3))
+    assert pins == pytest.approx(12.3, abs=0.05)
+    assert core == pytest.approx(6.3, abs=0.05)
 
 
-def test_start_with_a_garbled_state_fails(folder, capsys):
-    write_start(folder, {}, {})
-    path = folder / post.START_PATTERN.format(state="011")
+def test_start_state_that_never_settles_scores_its_length_plus_one(tmp_path):
+    assert judge_state(write_state(tmp_path / "start.txt", pins=CYCLES, core=CYCLES)) == (CYCLES + 1, CYCLES + 1)
+
+
+def test_start_state_cut_short_fails(tmp_path):
+    with pytest.raises(post.MeasurementError, match="before the run's"):
+        judge_state(write_state(tmp_path / "start.txt", cycles=70))
+
+
+def test_start_state_after_a_failed_operating_point_fails(tmp_path):
+    with pytest.raises(post.MeasurementError, match="operating point"):
+        judge_state(write_state(tmp_path / "start.txt", tail_line=0.0))
+
+
+def test_start_state_garbled_fails(tmp_path):
+    path = write_state(tmp_path / "start_011.txt")
     lines = path.read_text().splitlines()
     lines[200] = lines[200].replace("e", "#", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
-    assert "start_011.txt:201" in capsys.readouterr().err
+    with pytest.raises(post.MeasurementError, match="start_011.txt:201"):
+        judge_state(path)
 
 
-def test_start_without_the_core_output_fails(folder, capsys):
+def test_start_state_without_the_core_output_fails(tmp_path):
     time = synth.time_axis(FREQUENCY, CYCLES)
-    for state in post.STATES:
-        synth.write_wrdata(folder / post.START_PATTERN.format(state=state), {
-            "time": time, "vsrc": synth.sine(time, FREQUENCY, 0.1), "vout": synth.divider_output(time, FREQUENCY),
-            "vbt": np.full_like(time, 1.18)})
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
-    assert "no column vcore" in capsys.readouterr().err
+    synth.write_wrdata(tmp_path / "start.txt", {
+        "time": time, "vsrc": synth.sine(time, FREQUENCY, 0.1), "vout": synth.divider_output(time, FREQUENCY),
+        "vbt": np.full_like(time, 1.18)})
+    with pytest.raises(post.MeasurementError, match="no column vcore"):
+        judge_state(tmp_path / "start.txt")
+
+
+def test_worst_start_takes_each_figure_from_its_own_state():
+    settling = {"010": (12.3, 1.0), "110": (18.3, 2.0), "001": (3.0, 6.3), "101": (4.0, 3.3)}
+    assert post.worst_start(settling) == {"settle_cycles": 18.3, "core_settle_cycles": 6.3}
 
 
 def test_division_run_cut_short_fails(folder, capsys):
@@ -115,10 +123,3 @@ def test_divide_after_a_failed_operating_point_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), tail_line=0.0)
     assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
     assert "operating point" in capsys.readouterr().err
-
-
-def test_start_with_a_state_missing_fails(folder, capsys):
-    write_start(folder, {}, {})
-    (folder / post.START_PATTERN.format(state="110")).unlink()
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
-    assert "no such file" in capsys.readouterr().err
