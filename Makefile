@@ -15,12 +15,11 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# GNU time reports signoff's CPU time with that of every simulation it waited for.
 signoff:
 	@for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    signoff run $$config; status=$$?; \
-	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	    [ $$status -eq 0 ] || exit $$status; \
+	    /usr/bin/time -f "signoff run $$config took %e s of wall time and %U s user + %S s system CPU time" \
+	        signoff run $$config || exit $$?; \
 	done
 
 # DRAWN CORE
