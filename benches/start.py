@@ -39,8 +39,8 @@ def run_state(state, folder, cells, stop):
     with open(work / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", DECK], cwd=work, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
-    code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise MeasurementError(f"state {state}: ngspice exited with {code}, see {work / 'run.log'}")
     errors = [line for line in (work / "run.log").read_text(errors="replace").splitlines() if ERROR.search(line)]
@@ -69,14 +69,16 @@ def main():
         outcomes = dict(zip(STATES, pool.map(attempt, STATES)))
 
     failed = {state: outcome for state, outcome in outcomes.items() if isinstance(outcome, MeasurementError)}
-    for state, error in failed.items():
+    for state, outcome in outcomes.items():
+        if state not in failed:
+            pins, core, seconds = outcome
+            print(f"state {state} settles after {pins:.2f} input cycles at the pins, {core:.2f} in the core "
+                  f"({seconds:.1f} s CPU)")
+    for error in failed.values():
         print(f"start failed: {error}", file=sys.stderr)
     if failed:
         return 1
 
-    for state, (pins, core, seconds) in outcomes.items():
-        print(f"state {state} settles after {pins:.2f} input cycles at the pins, {core:.2f} in the core "
-              f"({seconds:.1f} s CPU)")
     print(f"ngspice CPU time {sum(outcome[2] for outcome in outcomes.values()):.1f} s over {len(STATES)} states")
     for figure, cycles in worst_start({state: outcome[:2] for state, outcome in outcomes.items()}).items():
         print(f"{figure} = {cycles:.2f}")
