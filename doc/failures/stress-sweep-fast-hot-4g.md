@@ -6,8 +6,8 @@ In the stress sweep (`make stress-sweep`, doc/stress_sweep.md), the stress bench
 
 ## Cause
 
-Not found. The failing point was not traced further than the log: the log names the helper's VBIC instance, whose self-heating node is the usual place for such a stop, but whether the helper's loop moves fast there at a 4 GHz input (a large, slow kick on vbt per output period) or the step is a numerical one was not established.
+The stop is numerical. The same point with gear integration (`method=gear` beside reltol=1e-4, on a copy of signoff/prescaler.toml) runs to its end and gives 1.4181 V of largest VCE and 253.26 mV of forward VBC at fast_hot, 3.6 V, 125 C, 4 GHz (`signoff sim build/gear/prescaler.toml stress --corner fast_hot -j 1 --at vdd=3.6 --at temp=125 --at iref=200u --at fin=4e9`, extracted core, one-stage limiter, 23 s of CPU). Trapezoidal integration rings on the helper's self-heating node at the slow 4 GHz kicks on vbt, and ngspice cuts the step until it gives up. Which node rings was read from the log only.
 
 ## Fix
 
-None yet. The case stays in doc/stress_sweep.md as a run that did not finish. It is not a row of the specification, and the largest VCE at 3.6 V at 8 and 16 GHz at fast_hot is 1.417 V.
+tools/stress_sweep.py runs every point of the sweep with gear integration, on its own copy of the configuration. The signed-off rows keep the configuration's trapezoidal default, where every row runs.
