@@ -6,7 +6,7 @@ In the stress sweep (`make stress-sweep`, doc/stress_sweep.md), the stress bench
 
 ## Cause
 
-The stop is numerical. The same point with gear integration (`method=gear` beside reltol=1e-4, on a copy of signoff/prescaler.toml) runs to its end and gives 1.4181 V of largest VCE and 253.26 mV of forward VBC at fast_hot, 3.6 V, 125 C, 4 GHz (`signoff sim build/gear/prescaler.toml stress --corner fast_hot -j 1 --at vdd=3.6 --at temp=125 --at iref=200u --at fin=4e9`, extracted core, one-stage limiter, 23 s of CPU). Trapezoidal integration rings on the helper's self-heating node at the slow 4 GHz kicks on vbt, and ngspice cuts the step until it gives up. Which node rings was read from the log only.
+The stop is numerical. The same point with gear integration (`method=gear` beside reltol=1e-4, on a copy of signoff/prescaler.toml) runs to its end and gives 1.4181 V of largest VCE and 253.26 mV of forward VBC at fast_hot, 3.6 V, 125 C, 4 GHz (`signoff sim build/gear/prescaler.toml stress --corner fast_hot -j 1 --at vdd=3.6 --at temp=125 --at iref=200u --at fin=4e9`, extracted core, one-stage limiter, 23 s of CPU). The trapezoidal log names the helper's instance, and gear, which damps what trapezoidal integration lets ring, carries the point through, so we take the stop for trapezoidal ringing there. No node was traced further.
 
 ## Fix
 
