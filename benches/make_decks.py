@@ -119,6 +119,11 @@ def timing(frequency):
     return 1 / (frequency * POINTS_PER_CYCLE), CYCLES / frequency
 
 
+def stop_text(frequency):
+    """The stop time as the decks' tran lines write it, for the post's --stop."""
+    return f"{timing(frequency)[1]:.4g}"
+
+
 CORE_CIRCUIT = """.include ../spice/bias.spice
 .include ../spice/divcore.spice
 .include ../spice/outbuf.spice

@@ -1,14 +1,21 @@
 #!/usr/bin/env python3
 """Model bench: block benches at this corner, the real-number model in Icarus, and at tt the
-transistors' own minimum input amplitude at 24 GHz."""
+transistors' own minimum input amplitude at 24 and 30 GHz. With --curve it stops after the
+model's own curve."""
 
+import argparse
+import heapq
+import itertools
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -35,10 +42,10 @@ LIMIT = 5.0                     # % period error, the division rows' limit
 CURVE_AMPLITUDE = 0.1           # V, output amplitude against frequency
 CHIRP = (22e9, 26e9, 100e-9, 0.1)   # start, stop, duration, amplitude
 CHIRP_SETTLE = make_decks.SETTLE_CYCLES
-AGREEMENT_FREQUENCY = 24e9
+SEARCHED = [24e9, 30e9]         # the transistors' own minimum amplitude, at tt
 TRANSISTOR_SPAN_DB = 8.0        # first bracket about the model's figure
 TRANSISTOR_POINTS = 4           # transistor runs in parallel in each round after the first
-MODEL_WORKERS = 4
+PROCESSES = int(os.environ.get("MODEL_PROCESSES", "4"))   # simulator runs at once, whatever the pools ask
 TAU_START = 10e-12
 PLAIN_LATCHES = ["vs1", "vm2", "vs2", "vm3", "vs3"]
 EDGE_WINDOW = (1.0e-9, 2.5e-9)     # s, where core_edge and its model run read the edges
@@ -47,7 +54,11 @@ STEERING_STEPS = 8
 TAU_RANGE = (1e-12, 30e-12)      # s, for a core that does not free-run
 FIX_CLOCK_RATIO = 2 / 3         # latch_fix: two hold clock devices against three track devices
 TRACK_DATA = 0.19               # V, differential data at which latch_gain reads the swing
-BUFFER_DATA = 0.38              # V, the same for outbuf_gain
+BUFFER_DATA = 0.6               # V, the same for outbuf_gain's fully switched swing
+
+# Simulator runs wait for a free slot in rank order, so the long transistor runs start first and
+# the model's short curve points fill the gaps.
+TRANSISTOR_RANK, FIRST_RANK, CURVE_RANK = 0, 1, 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error",
@@ -61,9 +72,47 @@ def environment(name):
     return value
 
 
-def run_timed(command, folder):
+class Slots:
+    """At most `count` holders at once; waiting holders are served lowest rank first, then in order."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def held(self, rank):
+        ticket = (rank, next(self.order))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+            while self.free == 0 or self.waiting[0] != ticket:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+SLOTS = Slots(PROCESSES)
+TASK = threading.local()
+
+
+def ranked(rank, function, *args):
+    """Runs function with every simulator run it starts in this thread at this rank."""
+    TASK.rank = rank
+    return function(*args)
+
+
+def run_timed(command, folder, rank=None):
     """Runs command in folder; returns its output and the CPU seconds it took."""
-    with open(folder / "run.log", "w") as log:
+    rank = getattr(TASK, "rank", CURVE_RANK) if rank is None else rank
+    with SLOTS.held(rank), open(folder / "run.log", "w") as log:
         process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -149,8 +198,9 @@ def parameters(figures):
     share_track, offset_mv, steer_vt_mv, latch_slope, latch_swing_mv, fix_slope, fix_swing_mv = need(
         figures["latch_gain"], "latch_gain", "share_track", "offset_mv", "steer_vt_mv", "latch_slope",
         "latch_swing_mv", "fix_slope", "fix_swing_mv")
-    buffer_db, buffer_slope, buffer_swing_mv, buffer_bw_ghz = need(
-        figures["outbuf_gain"], "outbuf_gain", "low_db", "buffer_gain", "buffer_swing_mv", "buffer_bw_ghz")
+    buffer_slope, buffer_limit_mv, buffer_boost, shift_mid_hz, buffer_bw_ghz = need(
+        figures["outbuf_gain"], "outbuf_gain", "buffer_gain", "buffer_limit_mv", "buffer_boost", "shift_mid_hz",
+        "buffer_bw_ghz")
 
     # LIMITER AND FOLLOWERS
     # The follower's loss is read at 4 GHz in limiting and its pole from its share of the 24 GHz response.
@@ -180,8 +230,12 @@ def parameters(figures):
         "LATCH_OFFSET": offset_mv / 1e3,
         "FIX_OFFSET": vt * math.log(FIX_CLOCK_RATIO),
         "CLOCK_VT": vt,
-        "BUFFER_GAIN": 10 ** (buffer_db / 20),
-        "BUFFER_SWING": saturated_swing(buffer_swing_mv / 1e3, buffer_slope, BUFFER_DATA),
+        # The level shift's step from buffer_gain up to the peak has its zero and pole a factor
+        # of sqrt(boost) either side of shift_mid_hz.
+        "BUFFER_GAIN": buffer_slope,
+        "BUFFER_BOOST": buffer_boost,
+        "BUFFER_SHIFT_TAU": 1 / (2 * math.pi * shift_mid_hz * math.sqrt(buffer_boost)),
+        "BUFFER_SWING": saturated_swing(buffer_limit_mv / 1e3, buffer_slope, BUFFER_DATA),
         "BUFFER_TAU": 1 / (2 * math.pi * buffer_bw_ghz * 1e9),
     }, free_ghz * 1e9
 
@@ -222,9 +276,10 @@ class Model:
     def divide(self, fin, amplitude):
         """Period error (%), output amplitude (mV) and CPU seconds of one division run."""
         name = f"div_{fin / 1e9:g}g_{amplitude * 1e3:.4g}mv"
-        path, seconds = self.run(name, fin, amplitude, make_decks.CYCLES / fin)
+        duration = make_decks.CYCLES / fin
+        path, seconds = self.run(name, fin, amplitude, duration)
         data = read_wrdata(path, ["vsrc", "vout"])
-        result = judge_division(data["time"], data["vsrc"], data["vout"], fin)
+        result = judge_division(data["time"], data["vsrc"], data["vout"], fin, duration)
         return result.period_err_pct, result.vout_mv, seconds
 
     def free_running(self):
@@ -244,10 +299,11 @@ class Model:
         values["LATCH_TAU"] = TAU_START * self.free_running() / free
         self.build(values)
 
-    def core_edge(self, amplitude):
-        """Mean edge time under core_edge's clock, in ps; infinite where a latch does not switch
-        both ways in the window, as a trial time constant that is far too long gives."""
-        path, _ = self.run("core_edge", 24e9, amplitude, EDGE_WINDOW[1], core=True)
+    def core_edge(self, clock):
+        """Mean edge time under core_edge's clock (amplitude, frequency), in ps; infinite where a latch
+        does not switch both ways in the window, as a trial time constant that is far too long gives."""
+        amplitude, frequency = clock
+        path, _ = self.run("core_edge", frequency, amplitude, EDGE_WINDOW[1], core=True)
         try:
             return 1e12 * latch_edge_time(path)
         except MeasurementError:
@@ -275,7 +331,7 @@ class Model:
 
 # CALIBRATION ON THE DRAWN CORE
 
-def calibrate(model, values, free, amplitude, core_edge_ps):
+def calibrate(model, values, free, clock, core_edge_ps):
     """Steering factor and tau from the core's free-running frequency and its edges under a clock.
 
     With the clock at rest the ring's equations scale with the latches' time constant alone, so
@@ -290,7 +346,7 @@ def calibrate(model, values, free, amplitude, core_edge_ps):
         for name, value in steering.items():
             values[name] = value * factor
         model.calibrate_time_constant(values, free)
-        return model.core_edge(amplitude)
+        return model.core_edge(clock)
 
     low, high = STEERING_RANGE
     low_edge, high_edge = edge_at(low), edge_at(high)
@@ -307,12 +363,12 @@ def calibrate(model, values, free, amplitude, core_edge_ps):
     return factor, edge_at(factor)
 
 
-def edge_time_constant(model, values, amplitude, core_edge_ps):
+def edge_time_constant(model, values, clock, core_edge_ps):
     """tau from the core's edges alone, for a core that does not free-run, by bisection in log tau."""
     def edge_at(tau):
         values["LATCH_TAU"] = tau
         model.build(values)
-        return model.core_edge(amplitude)
+        return model.core_edge(clock)
 
     low, high = TAU_RANGE
     if not edge_at(low) <= core_edge_ps <= edge_at(high):
@@ -345,14 +401,14 @@ def transistor_run(folder, header, netlist_text, fin, amplitude):
     work = folder / "transistors" / f"{fin / 1e9:g}g_{amplitude * 1e3:.5g}mv"
     work.mkdir(parents=True, exist_ok=True)
     (work / "deck.sp").write_text(transistor_deck(header, netlist_text, fin, amplitude))
-    output, seconds = run_timed(["ngspice", "-b", "deck.sp"], work)
+    output, seconds = run_timed(["ngspice", "-b", "deck.sp"], work, TRANSISTOR_RANK)
     errors = [line for line in output.splitlines() if ERROR.search(line)]
     if errors:
         raise MeasurementError(f"transistor run at {amplitude * 1e3:.4g} mV: {errors[0].strip()}")
     data = read_wrdata(work / "division.txt", ["vsrc", "vout", "vbt"])
     if data["vbt"][0] < 0.5:
         raise MeasurementError(f"transistor run at {amplitude * 1e3:.4g} mV: the operating point failed")
-    result = judge_division(data["time"], data["vsrc"], data["vout"], fin)
+    result = judge_division(data["time"], data["vsrc"], data["vout"], fin, float(make_decks.stop_text(fin)))
     print(f"transistors at {fin / 1e9:g} GHz, {amplitude * 1e3:.3f} mV: period error "
           f"{result.period_err_pct:.4f} % {result.reason}".rstrip(), flush=True)
     return result.period_err_pct <= LIMIT, seconds
@@ -384,6 +440,14 @@ def transistor_sensitivity(folder, header, netlist_text, fin, guess):
     raise MeasurementError(f"no transistor threshold between {low:g} and {high:g} V after widening")
 
 
+# CHIRP
+
+def run_chirp(model):
+    start, stop, duration, amplitude = CHIRP
+    path, _ = model.run("chirp", start, amplitude, duration, stop)
+    return chirp_slips_from_file(path, CHIRP_SETTLE)
+
+
 # REPORT
 
 def write_curve(folder, rows):
@@ -394,12 +458,15 @@ def write_curve(folder, rows):
     (folder / "model_curve.csv").write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/model.py")
+    parser.add_argument("--curve", action="store_true", help="the model's own curve only, no chirp and no transistor search")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist_text = Path(environment("SIGNOFF_NETLIST")).read_text()
     corner = environment("SIGNOFF_CORNER")
-    transistor_fin = float(os.environ.get("SIGNOFF_FIN", "").strip() or AGREEMENT_FREQUENCY)
 
     # PARAMETERS FROM THE BLOCK BENCHES
     with ThreadPoolExecutor(len(BLOCKS)) as pool:
@@ -408,17 +475,21 @@ def main():
 
     # TIME CONSTANT AND STEERING FROM THE DRAWN CORE
     model = Model(folder)
-    clock_amplitude, core_edge_ps = need(figures["core_edge"], "core_edge", "clock_mv", "edge_ps")
+    clock_mv, clock_ghz, core_edge_ps = need(figures["core_edge"], "core_edge", "clock_mv", "clock_ghz", "edge_ps")
+    clock = (clock_mv / 1e3, clock_ghz * 1e9)
+    if any(abs(clock[1] / fin - 1) < 0.05 for fin in SEARCHED):
+        raise MeasurementError(f"core_edge's clock at {clock_ghz:.2f} GHz lies on a frequency the transistors judge")
     if free > 0:
-        factor, model_edge = calibrate(model, values, free, clock_amplitude / 1e3, core_edge_ps)
+        factor, model_edge = calibrate(model, values, free, clock, core_edge_ps)
     else:
         print("the core does not free-run with its clock at rest, so the latches' time constant comes from "
               "core_edge's edges at the DC steering slope")
-        factor, model_edge = 1.0, edge_time_constant(model, values, clock_amplitude / 1e3, core_edge_ps)
+        factor, model_edge = 1.0, edge_time_constant(model, values, clock, core_edge_ps)
     try:
         model_free = model.free_running()
     except MeasurementError:
         model_free = 0.0
+    print(f"core_edge_clock_ghz = {clock_ghz:.3f}")
     print(f"core_edge_ps = {core_edge_ps:.2f}")
     print(f"model_core_edge_ps = {model_edge:.2f}")
     print(f"steering_factor = {factor:.3f}")
@@ -429,14 +500,34 @@ def main():
     if free > 0 and abs(model_free / free - 1) > 0.01:
         raise MeasurementError("the model's ring misses the core's free-running frequency by over 1 %")
 
-    # SENSITIVITY CURVE AND OUTPUT AMPLITUDE
+    # CURVE, CHIRP AND TRANSISTOR SEARCHES TOGETHER
+    # A transistor search brackets about the model's own figure, so the model's points at the
+    # searched frequencies go first, and the searches wait for them.
+    searching = not args.curve and corner == "tt"
+
     def point(fin):
         found, seconds = model.sensitivity(fin)
         error, vout, _ = model.divide(fin, CURVE_AMPLITUDE)
         return fin, found, vout, error, seconds
 
-    with ThreadPoolExecutor(MODEL_WORKERS) as pool:
-        points = list(pool.map(point, CURVE))
+    def search(fin, model_point):
+        found = model_point.result()[1]
+        if found is None:
+            raise MeasurementError(f"the model does not divide {fin / 1e9:g} GHz up to 1400 mV, "
+                                   "so the transistor search has no first bracket")
+        return transistor_sensitivity(folder, header, netlist_text, fin, found)
+
+    ordered = sorted(CURVE, key=lambda fin: fin not in SEARCHED)
+    with ThreadPoolExecutor(len(CURVE) + len(SEARCHED) + 1) as pool:
+        points = {fin: pool.submit(ranked, FIRST_RANK if fin in SEARCHED else CURVE_RANK, point, fin)
+                  for fin in ordered}
+        chirp = None if args.curve else pool.submit(ranked, FIRST_RANK, run_chirp, model)
+        searches = {fin: pool.submit(search, fin, points[fin]) for fin in SEARCHED} if searching else {}
+        points = [points[fin].result() for fin in CURVE]
+        chirp = chirp and chirp.result()
+        searches = {fin: future.result() for fin, future in searches.items()}
+
+    # THE MODEL'S FIGURES
     write_curve(folder, [row[:4] for row in points])
     for fin, found, vout, error, _ in points:
         sens = "no division up to 1400 mV" if found is None else f"{found * 1e3:.3f} mV"
@@ -445,47 +536,46 @@ def main():
         print(f"model at {fin / 1e9:g} GHz: minimum {sens}, output {vout:.1f} mV at 100 mV in "
               f"(period error {error:.3g} %)")
     by_frequency = {fin: (found, seconds) for fin, found, _, _, seconds in points}
-
-    # CHIRP
-    start, stop, duration, amplitude = CHIRP
-    path, _ = model.run("chirp", start, amplitude, duration, stop)
-    chirp = chirp_slips_from_file(path, CHIRP_SETTLE)
-    print(f"chirp {start / 1e9:g} to {stop / 1e9:g} GHz in {duration * 1e9:g} ns at {amplitude * 1e3:g} mV: "
-          f"{chirp.output_edges} output edges on {chirp.input_edges} input edges, "
-          f"worst period {chirp.worst_span:.3f} input periods")
-    print(f"chirp_slips = {chirp.slips}")
-
-    # THE MODEL'S FIGURES
+    if chirp is not None:
+        start, stop, duration, amplitude = CHIRP
+        print(f"chirp {start / 1e9:g} to {stop / 1e9:g} GHz in {duration * 1e9:g} ns at {amplitude * 1e3:g} mV: "
+              f"{chirp.output_edges} output edges on {chirp.input_edges} input edges, "
+              f"worst phase {chirp.worst_phase:.3f} input periods from its reference")
+        print(f"chirp_slips = {chirp.slips}")
     sens30 = by_frequency[30e9][0]
     if sens30 is None:
         print("the model does not divide 30 GHz up to 1400 mV, so sens30_mv is the search's upper bound")
         sens30 = SEARCH[1]
     print(f"sens30_mv = {sens30 * 1e3:.3f}")
-    if transistor_fin in by_frequency:
-        model_fin, model_seconds = by_frequency[transistor_fin]
-    else:
-        model_fin, model_seconds = model.sensitivity(transistor_fin)
-    if model_fin is not None:
-        print(f"model_sens_mv = {model_fin * 1e3:.3f}")
+    model_seconds = by_frequency[SEARCHED[0]][1]
+    print(f"model_point_cpu_s = {model_seconds:.2f}")
 
     # TRANSISTORS
-    # The row compares model and transistors at tt only, and one search costs about fourteen
+    # The rows compare model and transistors at tt only, and one search costs about fourteen
     # whole-circuit runs, so the other corners skip it.
-    if corner != "tt":
-        print(f"transistor search skipped at {corner}: the agreement row is judged at tt")
-        return 0
-    if model_fin is None:
-        raise MeasurementError(f"the model does not divide {transistor_fin / 1e9:g} GHz up to 1400 mV, "
-                               "so the transistor search has no first bracket")
-    found, seconds = transistor_sensitivity(folder, header, netlist_text, transistor_fin, model_fin)
-    error_db = abs(20 * math.log10(model_fin / found))
-    print(f"transistor_sens_mv = {found * 1e3:.3f}")
-    print(f"sens_error_db = {error_db:.3f}")
-    if transistor_fin == AGREEMENT_FREQUENCY:
-        print(f"sens24_error_db = {error_db:.3f}")
-    print(f"model_point_cpu_s = {model_seconds:.2f}")
-    print(f"transistor_run_cpu_s = {sum(seconds) / len(seconds):.1f}")
-    print(f"model_points_per_transistor_run = {sum(seconds) / len(seconds) / model_seconds:.2f}")
+    if args.curve:
+        print("model curve only: no chirp and no transistor search")
+    elif not searching:
+        print(f"transistor search skipped at {corner}: the agreement rows are judged at tt")
+    all_seconds = []
+    for fin, (found, seconds) in searches.items():
+        label = f"{fin / 1e9:g}"
+        model_fin = by_frequency[fin][0]
+        print(f"model_sens{label}_mv = {model_fin * 1e3:.3f}")
+        print(f"transistor_sens{label}_mv = {found * 1e3:.3f}")
+        print(f"sens{label}_error_db = {abs(20 * math.log10(model_fin / found)):.3f}")
+        print(f"transistor_search{label}_runs = {len(seconds)}")
+        print(f"transistor_search{label}_cpu_s = {sum(seconds):.1f}")
+        all_seconds += seconds
+    if all_seconds:
+        mean = sum(all_seconds) / len(all_seconds)
+        print(f"transistor_run_cpu_s = {mean:.1f}")
+        print(f"model_points_per_transistor_run = {mean / model_seconds:.2f}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"bench_wall_s = {time.monotonic() - started:.1f}")
     return 0
 
 

@@ -91,9 +91,13 @@ module latch_fix #(
 endmodule
 
 // OUTPUT BUFFER
-// tau_b dz/dt = -z + swing tanh(gain q / swing), into 100 ohm || 50 fF.
+// The level shift ahead of the pair passes edges through its capacitor and the level through a
+// divider, so the pair's base sees p = q + (boost - 1) (q - q_l), with tau_s dq_l/dt = q - q_l.
+// The pair and its load give tau_b dz/dt = -z + swing tanh(gain p / swing), into 100 ohm || 50 fF.
 module outbuf #(
-    parameter real GAIN = 1.5,
+    parameter real GAIN = 0.75,        // small-signal at DC
+    parameter real BOOST = 2.0,        // small-signal gain above the level shift's corner over GAIN
+    parameter real SHIFT_TAU = 4e-10,  // level shift's pole, s
     parameter real SWING = 0.25,
     parameter real TAU = 10e-12,
     parameter real STEP = 4e-13
@@ -102,8 +106,16 @@ module outbuf #(
     input  wire real q,
     output real  z
 );
-    initial z = 0.0;
-    always @(posedge tick) z <= z + STEP / TAU * (SWING * $tanh(GAIN * q / SWING) - z);
+    real level, base;
+    initial begin
+        z = 0.0;
+        level = 0.0;
+    end
+    always @(posedge tick) begin
+        base = q + (BOOST - 1.0) * (q - level);
+        level <= level + STEP / SHIFT_TAU * (q - level);
+        z <= z + STEP / TAU * (SWING * $tanh(GAIN * base / SWING) - z);
+    end
 endmodule
 
 // DIVIDER CORE
@@ -159,7 +171,9 @@ module prescaler #(
     parameter real LATCH_OFFSET = 0.02,
     parameter real FIX_OFFSET = -0.01,
     parameter real CLOCK_VT = 0.026,
-    parameter real BUFFER_GAIN = 1.5,
+    parameter real BUFFER_GAIN = 0.75,
+    parameter real BUFFER_BOOST = 2.0,
+    parameter real BUFFER_SHIFT_TAU = 4e-10,
     parameter real BUFFER_SWING = 0.25,
     parameter real BUFFER_TAU = 10e-12
 ) (
@@ -177,5 +191,5 @@ module prescaler #(
     assign clock = core_only ? ckin : y;
     divider_core #(STEP, FOLLOWER_LOSS, FOLLOWER_TAU, LATCH_GAIN, LATCH_SWING, FIX_GAIN, FIX_SWING,
                    LATCH_TAU, LATCH_OFFSET, FIX_OFFSET, CLOCK_VT) xcore (tick, clock, ck, m1, s1, m2, s2, m3, s3);
-    outbuf #(BUFFER_GAIN, BUFFER_SWING, BUFFER_TAU, STEP) xbuffer (tick, s3, vout);
+    outbuf #(BUFFER_GAIN, BUFFER_BOOST, BUFFER_SHIFT_TAU, BUFFER_SWING, BUFFER_TAU, STEP) xbuffer (tick, s3, vout);
 endmodule

@@ -9,23 +9,32 @@ from .edges import crossings, find_edges
 from .waveform import MeasurementError, read_wrdata
 
 
+# A divider's own delay moves its edges by a few tenths of an input period through the chirp, so
+# an edge slips when its phase moves half an input period from where the edges before it were.
+SLIP_BAND = 0.5         # input periods either side of the reference phase
+
+
 @dataclass
 class ChirpResult:
     slips: int
     input_edges: int        # source rising edges in the judged window
     output_edges: int       # output rising edges in the judged window
     worst_span: float       # output period furthest from ratio, in source periods
+    worst_phase: float      # largest phase from the reference in force, in source periods
 
 
 def chirp_slips(time, source, output, settle_cycles, ratio=RATIO):
-    """Output periods that do not span `ratio` source periods, after settle_cycles source periods.
+    """Cycle slips of the output against the source, after settle_cycles source periods.
 
     Each output rising edge is placed on the source's own edge count, so the count follows the
-    chirp. A period that spans any other number of source edges counts as many slips as the
-    output periods it stands for, at least one. The stretch before the first and after the last
-    output edge counts one slip for each whole period in it, so an output that stops or never
-    starts scores the rest of the window. Zero crossings that belong to no counted edge count
-    one slip per pair.
+    chirp, and its phase is that count since the first judged edge less ratio times the edges
+    since then. While the output divides by ratio the phase stays put. Whenever it leaves
+    SLIP_BAND about its reference, the edge counts one slip for each whole source period it
+    moved (at least one) and the reference moves with it, so an output that wanders or
+    free-runs scores every period it drifts. The stretch before the first and after the last
+    output edge counts one slip for each whole output period in it, so an output that stops or
+    never starts scores the rest of the window. Zero crossings that belong to no counted edge
+    count one slip per pair.
     """
     time = np.asarray(time, dtype=float)
     source = np.asarray(source, dtype=float)
@@ -50,16 +59,27 @@ def chirp_slips(time, source, output, settle_cycles, ratio=RATIO):
     # positions in source periods
     first, last = float(settle_cycles), float(len(inputs) - 1)
     if len(rising) == 0:
-        return ChirpResult(int((last - first) // ratio), len(inputs) - settle_cycles, 0, last - first)
+        return ChirpResult(int((last - first) // ratio), len(inputs) - settle_cycles, 0, last - first, 0.0)
     position = np.interp(rising, inputs, count)
-    spans = np.diff(position)
-    wrong = spans[np.rint(spans) != ratio]
-    slips = int(np.sum(np.maximum(1, np.rint(wrong / ratio))))
+    phase = position - position[0] - ratio * np.arange(len(position))
+
+    # PHASE AGAINST THE SOURCE
+    slips, reference, worst_phase = 0, 0.0, 0.0
+    for value in phase:
+        moved = value - reference
+        worst_phase = max(worst_phase, abs(moved))
+        if abs(moved) > SLIP_BAND:
+            periods = max(1, int(round(abs(moved))))
+            slips += periods
+            reference += np.sign(moved) * periods
+
+    # GAPS AND STRAY CROSSINGS
     slips += int((position[0] - first) // ratio) + int((last - position[-1]) // ratio)
     slips += (len(stray) + 1) // 2
 
+    spans = np.diff(position)
     worst = float(spans[np.argmax(np.abs(spans - ratio))]) if len(spans) else last - first
-    return ChirpResult(slips, len(inputs) - settle_cycles, len(rising), worst)
+    return ChirpResult(slips, len(inputs) - settle_cycles, len(rising), worst, worst_phase)
 
 
 def chirp_slips_from_file(path, settle_cycles, ratio=RATIO):

@@ -104,17 +104,34 @@ def check_lock(rising, stray, source, start, end):
     return ""
 
 
-def judge_division(time, source, output, frequency):
-    """Period error, worst duty cycle and amplitude over the last JUDGED_CYCLES input cycles."""
+def check_stop(time, stop, name="run"):
+    """The run must reach the deck's stop time to within one of its own steps."""
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2:
+        raise MeasurementError(f"{name} has {len(time)} time points")
+    step = float(np.median(np.diff(time)))
+    if time[-1] < stop - step:
+        raise MeasurementError(f"{name} ends at {time[-1] * 1e9:.4f} ns, short of the deck's stop at "
+                               f"{stop * 1e9:.4f} ns")
+
+
+def judge_division(time, source, output, frequency, stop=None):
+    """Period error, worst duty cycle and amplitude over the last JUDGED_CYCLES input cycles.
+
+    With stop, the deck's stop time, a run that falls short of it fails, and the window ends there.
+    """
     time = np.asarray(time, dtype=float)
     end = time[-1]
+    if stop is not None:
+        check_stop(time, stop)
+        end = min(end, stop)
     start = end - JUDGED_CYCLES / frequency
     if start < time[0]:
         raise MeasurementError(f"run is shorter than {JUDGED_CYCLES} input cycles")
     reference = read_source(time, source, frequency)
     period = reference.period
 
-    window = time >= start
+    window = (time >= start) & (time <= end)
     vout_mv = 1e3 * 0.5 * (np.max(output[window]) - np.min(output[window]))
     edges = find_edges(time, output, OUTPUT_HYSTERESIS)
     rising = edges.rising()

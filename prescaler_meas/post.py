@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .division import JUDGED_CYCLES, judge_division, settle_cycles, supply_power
+from .division import JUDGED_CYCLES, check_stop, judge_division, settle_cycles, supply_power
 from .waveform import MeasurementError, read_wrdata
 
 DIVISION_FILE = "division.txt"
@@ -46,13 +46,15 @@ def check_source(data, window, amplitude):
 def divide(args):
     data = read_wrdata(run_folder() / DIVISION_FILE, ["vsrc", "vpins", "vout", "isupply", "ireference", "vbt"])
     check_operating_point(data, DIVISION_FILE)
+    check_stop(data["time"], args.stop, DIVISION_FILE)
     time = data["time"]
-    result = judge_division(time, data["vsrc"], data["vout"], args.fin)
-    window = time >= time[-1] - JUDGED_CYCLES / args.fin
+    result = judge_division(time, data["vsrc"], data["vout"], args.fin, args.stop)
+    end = min(time[-1], args.stop)
+    window = (time >= end - JUDGED_CYCLES / args.fin) & (time <= end)
     check_source(data, window, args.amplitude)
     pins_mv = 1e3 * 0.5 * (np.max(data["vpins"][window]) - np.min(data["vpins"][window]))
     power = supply_power(time, data["isupply"], data["ireference"], supply_voltage(),
-                         time[-1] - JUDGED_CYCLES / args.fin, time[-1])
+                         end - JUDGED_CYCLES / args.fin, end)
 
     if result.reason:
         print(f"division fails: {result.reason}")
@@ -70,6 +72,7 @@ def start(args):
         name = START_PATTERN.format(state=state)
         data = read_wrdata(run_folder() / name, ["vsrc", "vout", "vcore", "vbt"])
         check_operating_point(data, name)
+        check_stop(data["time"], args.stop, name)
         check_source(data, slice(None), args.amplitude)
         pins = settle_cycles(data["time"], data["vsrc"], data["vout"], args.fin)
         core = settle_cycles(data["time"], data["vsrc"], data["vcore"], args.fin)
@@ -86,6 +89,7 @@ def main(argv=None):
     parser.add_argument("mode", choices=["divide", "start"])
     parser.add_argument("--fin", type=float, required=True, help="input frequency in Hz")
     parser.add_argument("--amplitude", type=float, help="differential source amplitude in V")
+    parser.add_argument("--stop", type=float, required=True, help="the deck's stop time in s")
     args = parser.parse_args(argv)
     try:
         {"divide": divide, "start": start}[args.mode](args)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from prescaler_meas.chirp import chirp_slips, chirp_slips_from_file
+from prescaler_meas.edges import crossings, find_edges
 from prescaler_meas.waveform import MeasurementError
 
 START, STOP, DURATION = 22e9, 26e9, 10e-9
@@ -29,12 +30,46 @@ def test_a_correct_divider_scores_no_slip():
     result = chirp_slips(time, source, divided(phase), SETTLE)
     assert result.slips == 0
     assert abs(result.worst_span - 6) < 0.1
+    assert result.worst_phase < 0.05
     assert result.output_edges == pytest.approx(result.input_edges / 6, abs=1)
+
+
+def test_a_divider_whose_delay_grows_by_a_third_of_a_period_scores_no_slip():
+    time, source, phase = chirp()
+    delay = 2 * np.pi * 0.35 * time / DURATION
+    assert chirp_slips(time, source, divided(phase, delay), SETTLE).slips == 0
+
+
+def test_an_output_that_wanders_five_input_periods_scores_five_slips():
+    # Every output period spans about 6.2 input periods, which rounds to 6 on its own.
+    time, source, phase = chirp()
+    wander = 2 * np.pi * 5 * np.clip((time - 2e-9) / 6e-9, 0.0, 1.0)
+    result = chirp_slips(time, source, divided(phase, wander), SETTLE)
+    assert np.all(np.rint(np.diff(result_positions(time, source, divided(phase, wander)))) == 6)
+    assert result.slips == 5
+
+
+def test_a_ring_free_running_at_4_ghz_scores_its_drift():
+    # The chirp's mean is 24 GHz, so the ring's periods span 5.5 to 6.5 input periods while its
+    # phase drifts 5 input periods away from the source and back.
+    time, source, phase = chirp()
+    ring = 0.2 * np.tanh(20 * np.sin(2 * np.pi * 4e9 * time + 0.3))
+    result = chirp_slips(time, source, ring, SETTLE)
+    assert result.slips >= 8
+    assert result.worst_phase > 0.5
 
 
 def test_an_inverted_output_scores_no_slip():
     time, source, phase = chirp()
     assert chirp_slips(time, source, -divided(phase), SETTLE).slips == 0
+
+
+def result_positions(time, source, output):
+    """Output rising edges on the source's edge count, after the settling cycles."""
+    inputs = crossings(time, source, 0.2)
+    rising = find_edges(time, output, 0.005).rising()
+    rising = rising[(rising >= inputs[SETTLE]) & (rising <= inputs[-1])]
+    return np.interp(rising, inputs, np.arange(len(inputs), dtype=float))
 
 
 def test_one_skipped_input_edge_is_one_slip():

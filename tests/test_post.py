@@ -9,6 +9,7 @@ FREQUENCY = 24e9
 
 
 CYCLES = 91
+STOP = str(CYCLES / FREQUENCY)
 
 
 def write_division(folder, output_factory, amplitude=0.1, cycles=CYCLES, tail_line=1.18):
@@ -33,7 +34,7 @@ def folder(tmp_path, monkeypatch):
 
 def test_divide_prints_every_figure(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY, amplitude=0.25))
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 0
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 0
     values = figures(capsys.readouterr().out)
     assert values["period_err_pct"] < 0.1
     assert values["duty_pct"] == pytest.approx(50, abs=0.3)
@@ -43,13 +44,13 @@ def test_divide_prints_every_figure(folder, capsys):
 
 
 def test_divide_without_its_file_fails(folder, capsys):
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
 def test_divide_with_a_wrong_source_amplitude_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), amplitude=0.2)
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
 
 
 def late_divider(time, change):
@@ -71,7 +72,7 @@ def write_start(folder, pins, core, amplitude=0.1):
                                         ({"010": 18.3, "110": 12.3}, {"001": 3.3, "101": 6.3})])
 def test_start_prints_the_worst_state_in_either_order(folder, capsys, pins, core):
     write_start(folder, pins, core)
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 0
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 0
     values = figures(capsys.readouterr().out)
     assert values["settle_cycles"] == pytest.approx(18.3, abs=0.05)
     assert values["core_settle_cycles"] == pytest.approx(6.3, abs=0.05)
@@ -79,7 +80,7 @@ def test_start_prints_the_worst_state_in_either_order(folder, capsys, pins, core
 
 def test_start_that_never_settles_scores_its_length_plus_one(folder, capsys):
     write_start(folder, {"101": CYCLES}, {"101": CYCLES})
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 0
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 0
     values = figures(capsys.readouterr().out)
     assert values["settle_cycles"] == CYCLES + 1
     assert values["core_settle_cycles"] == CYCLES + 1
@@ -91,7 +92,7 @@ def test_start_with_a_garbled_state_fails(folder, capsys):
     lines = path.read_text().splitlines()
     lines[200] = lines[200].replace("e", "#", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "start_011.txt:201" in capsys.readouterr().err
 
 
@@ -101,24 +102,52 @@ def test_start_without_the_core_output_fails(folder, capsys):
         synth.write_wrdata(folder / post.START_PATTERN.format(state=state), {
             "time": time, "vsrc": synth.sine(time, FREQUENCY, 0.1), "vout": synth.divider_output(time, FREQUENCY),
             "vbt": np.full_like(time, 1.18)})
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "no column vcore" in capsys.readouterr().err
 
 
 def test_division_run_cut_short_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), cycles=40)
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
-    assert "shorter" in capsys.readouterr().err
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
+    assert "short of the deck's stop" in capsys.readouterr().err
+
+
+def test_division_run_cut_after_70_of_91_cycles_fails(folder, capsys):
+    # 70 cycles still hold the judged window, so only the deck's stop time shows the cut.
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), cycles=70)
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
+    assert "short of the deck's stop" in capsys.readouterr().err
+
+
+def test_division_run_a_step_short_of_its_stop_passes(folder, capsys):
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY))
+    late = str(CYCLES / FREQUENCY + 0.5 / (synth.STEP_PER_CYCLE * FREQUENCY))
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", late]) == 0
+
+
+def test_division_without_a_stop_time_fails(folder):
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY))
+    with pytest.raises(SystemExit):
+        post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"])
+
+
+def test_start_with_a_state_cut_short_fails(folder, capsys):
+    write_start(folder, {}, {})
+    path = folder / post.START_PATTERN.format(state="100")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:70 * synth.STEP_PER_CYCLE + 2]) + "\n")
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
+    assert "start_100.txt" in capsys.readouterr().err
 
 
 def test_divide_after_a_failed_operating_point_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), tail_line=0.0)
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "operating point" in capsys.readouterr().err
 
 
 def test_start_with_a_state_missing_fails(folder, capsys):
     write_start(folder, {}, {})
     (folder / post.START_PATTERN.format(state="110")).unlink()
-    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["start", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "no such file" in capsys.readouterr().err

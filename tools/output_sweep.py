@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-from make_decks import CYCLES, POINTS_PER_CYCLE, division_deck  # noqa: E402
+from make_decks import CYCLES, POINTS_PER_CYCLE, division_deck, stop_text  # noqa: E402
 from prescaler_meas.division import JUDGED_CYCLES  # noqa: E402
 
 COPY = ROOT / "build" / "output_sweep"
@@ -36,7 +36,8 @@ def bench_name(fin_ghz):
 
 
 def post_command(fin_ghz):
-    return f"python3 -m prescaler_meas.post divide --fin {fin_ghz:g}e9 --amplitude {AMPLITUDE:g}"
+    return (f"python3 -m prescaler_meas.post divide --fin {fin_ghz:g}e9 --amplitude {AMPLITUDE:g} "
+            f"--stop {stop_text(fin_ghz * 1e9)}")
 
 
 def make_copy():

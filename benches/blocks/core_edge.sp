@@ -1,4 +1,4 @@
-divider core edges under a 24 GHz clock, for the model
+divider core edges under a 16 GHz clock, for the model's steering fit
 .include ../../spice/bias.spice
 .include ../../spice/divcore.spice
 .include ../../spice/outbuf.spice
@@ -9,9 +9,10 @@ iref vcc refin dc 200u
 xbias vcc 0 refin vbt vfb vin bias
 
 * CLOCK, 50 MV PER SIDE THROUGH 100 OHM PER SIDE
-* as in the drawn core's own bench, benches/core.sp
-vsrcp srcp 0 dc {vdd/2} sin({vdd/2} 0.05 24e9 0 0 0)
-vsrcn srcn 0 dc {vdd/2} sin({vdd/2} 0.05 24e9 0 0 180)
+* As in the drawn core's own bench, benches/core.sp, but at 16 GHz: the model is compared with
+* the transistors at 24 and 30 GHz, so its steering is fitted elsewhere.
+vsrcp srcp 0 dc {vdd/2} sin({vdd/2} 0.05 16e9 0 0 0)
+vsrcn srcn 0 dc {vdd/2} sin({vdd/2} 0.05 16e9 0 0 180)
 rsrcp srcp ckp 100
 rsrcn srcn ckn 100
 
@@ -46,10 +47,14 @@ let vm3 = v(xcore.m3p) - v(xcore.m3n)
 let vs3 = v(qp) - v(qn)
 meas tran ck_pp pp vck from=1.5n to=2.5n
 meas tran base_pp pp vbase from=1.5n to=2.5n
+meas tran ck_first when vck=0 rise=4
+meas tran ck_last when vck=0 rise=20
 let clock_mv = 500*ck_pp
 let base_mv = 500*base_pp
+let clock_ghz = 16/(ck_last - ck_first)/1e9
 echo clock_mv = $&clock_mv
 echo base_mv = $&base_mv
+echo clock_ghz = $&clock_ghz
 wrdata core_edge.txt vck vbase vs1 vm2 vs2 vm3 vs3
 .endc
 .end
