@@ -8,11 +8,12 @@ vsupply vcc 0 {vdd}
 iref vcc refin dc 200u
 xbias vcc 0 refin vbt vfb vin bias
 
-* CLOCK, 50 MV PER SIDE THROUGH 100 OHM PER SIDE
-* As in the drawn core's own bench, benches/core.sp, but at 16 GHz: the model is compared with
-* the transistors at 24 and 30 GHz, so its steering is fitted elsewhere.
-vsrcp srcp 0 dc {vdd/2} sin({vdd/2} 0.05 16e9 0 0 0)
-vsrcn srcn 0 dc {vdd/2} sin({vdd/2} 0.05 16e9 0 0 180)
+* CLOCK, 100 MV PER SIDE THROUGH 100 OHM PER SIDE
+* The model is compared with the transistors at 24 and 30 GHz, so its steering is fitted at 16 GHz.
+* At 50 mV per side, as in benches/core.sp, the slow clock leaves a shoulder in S1's edges at
+* fast_hot (55 to 60 ps), which the model's latches cannot follow, so the clock is doubled.
+vsrcp srcp 0 dc {vdd/2} sin({vdd/2} 0.1 16e9 0 0 0)
+vsrcn srcn 0 dc {vdd/2} sin({vdd/2} 0.1 16e9 0 0 180)
 rsrcp srcp ckp 100
 rsrcn srcn ckn 100
 

@@ -62,7 +62,7 @@ The datasheet's plots are drawn from these records alone by tools/datasheet_plot
 
 ## Run time
 
-One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The CI run of commit 8b6faba took 1721 s (28 min 41 s) in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1637 s and `signoff run signoff/core.toml` 66 s. The model bench runs at every corner, and at tt it also searches the transistors' minimum amplitude at 24 GHz (about 14 whole-circuit runs).
+One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The CI run of commit 8b6faba took 1721 s (28 min 41 s) in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1637 s and `signoff run signoff/core.toml` 66 s. The model bench runs at tt, where it searches the transistors' minimum amplitude at 24 and 30 GHz together (about 14 whole-circuit runs each), and the model_curve bench, the model alone, runs at every corner.
 
 ## Pins
 

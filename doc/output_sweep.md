@@ -11,17 +11,25 @@ Every run is 91 input cycles long at 50 points per cycle, so the 4 GHz run cover
 time of the 24 GHz one. The run time is the wall time of one signoff sim command, which includes the core's
 extraction and the post script, with two commands running at a time on a shared machine.
 
-| f_in (GHz) | period error (%) | duty cycle (%) | output (mV) | input at the pins (mV) | run time (s) | result |
-|---|---|---|---|---|---|---|
-| 4 | 0.004 | 49.967 | 258.35 | 98.95 | 38 | divides by 6 |
-| 8 | 0.0022 | 49.94 | 251.25 | 98.34 | 35 | divides by 6 |
-| 12 | 0.0017 | 49.916 | 247.24 | 97.23 | 37 | divides by 6 |
-| 16 | 0.0033 | 49.896 | 245.03 | 95.67 | 35 | divides by 6 |
-| 20 | 0.0106 | 49.873 | 242.66 | 93.63 | 31 | divides by 6 |
-| 24 | 0.0201 | 49.841 | 241.71 | 91.65 | 34 | divides by 6 |
-| 28 | 0.0319 | 49.803 | 240.54 | 89.36 | 34 | divides by 6 |
-| 30 | 0.0386 | 49.782 | 239.8 | 88.19 | 36 | divides by 6 |
-| 32 | 0.0458 | 49.759 | 238.95 | 87.07 | 37 | divides by 6 |
+| f_in (GHz) | period error (%) | duty cycle (%) | output (mV) | input at the pins (mV) | run time (s) | result | model output (mV) | model against transistors (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 4 | 0.004 | 49.967 | 258.35 | 98.95 | 15 | divides by 6 | 250.7 | -0.26 |
+| 8 | 0.0022 | 49.94 | 251.25 | 98.34 | 14 | divides by 6 | 240.6 | -0.38 |
+| 12 | 0.0017 | 49.916 | 247.24 | 97.23 | 14 | divides by 6 | 234.3 | -0.47 |
+| 16 | 0.0033 | 49.896 | 245.03 | 95.67 | 14 | divides by 6 | 230.5 | -0.53 |
+| 20 | 0.0106 | 49.873 | 242.66 | 93.63 | 14 | divides by 6 | 227.9 | -0.55 |
+| 24 | 0.0201 | 49.841 | 241.71 | 91.65 | 14 | divides by 6 | 226.1 | -0.58 |
+| 28 | 0.0319 | 49.803 | 240.54 | 89.36 | 14 | divides by 6 | 224.7 | -0.59 |
+| 30 | 0.0386 | 49.782 | 239.8 | 88.19 | 14 | divides by 6 | 224.2 | -0.58 |
+| 32 | 0.0458 | 49.759 | 238.95 | 87.07 | 12 | divides by 6 | 223.7 | -0.57 |
+
+## Model
+
+The model's output amplitude comes from one run of the model_curve bench at tt in the same copy
+(`signoff sim signoff/prescaler.toml model_curve --corner tt -j 1 --out build/signoff/model_curve`, 121 s), whose parameters are taken from the block benches on the
+same drawn core, and is read from that run's model_curve.csv at the same 100 mV in.
+
+The largest difference is -0.59 dB at 28 GHz, within the 1 dB held for this comparison.
 
 ## Misses
 
@@ -35,12 +43,12 @@ benches/make_decks.py, and its post is the division measurement.
 
 | f_in (GHz) | command | post |
 |---|---|---|
-| 4 | `signoff sim signoff/prescaler.toml sweep_4g --corner tt -j 1 --out build/signoff/sweep_4g` | `python3 -m prescaler_meas.post divide --fin 4e9 --amplitude 0.1` |
-| 8 | `signoff sim signoff/prescaler.toml sweep_8g --corner tt -j 1 --out build/signoff/sweep_8g` | `python3 -m prescaler_meas.post divide --fin 8e9 --amplitude 0.1` |
-| 12 | `signoff sim signoff/prescaler.toml sweep_12g --corner tt -j 1 --out build/signoff/sweep_12g` | `python3 -m prescaler_meas.post divide --fin 12e9 --amplitude 0.1` |
-| 16 | `signoff sim signoff/prescaler.toml sweep_16g --corner tt -j 1 --out build/signoff/sweep_16g` | `python3 -m prescaler_meas.post divide --fin 16e9 --amplitude 0.1` |
-| 20 | `signoff sim signoff/prescaler.toml sweep_20g --corner tt -j 1 --out build/signoff/sweep_20g` | `python3 -m prescaler_meas.post divide --fin 20e9 --amplitude 0.1` |
-| 24 | `signoff sim signoff/prescaler.toml sweep_24g --corner tt -j 1 --out build/signoff/sweep_24g` | `python3 -m prescaler_meas.post divide --fin 24e9 --amplitude 0.1` |
-| 28 | `signoff sim signoff/prescaler.toml sweep_28g --corner tt -j 1 --out build/signoff/sweep_28g` | `python3 -m prescaler_meas.post divide --fin 28e9 --amplitude 0.1` |
-| 30 | `signoff sim signoff/prescaler.toml sweep_30g --corner tt -j 1 --out build/signoff/sweep_30g` | `python3 -m prescaler_meas.post divide --fin 30e9 --amplitude 0.1` |
-| 32 | `signoff sim signoff/prescaler.toml sweep_32g --corner tt -j 1 --out build/signoff/sweep_32g` | `python3 -m prescaler_meas.post divide --fin 32e9 --amplitude 0.1` |
+| 4 | `signoff sim signoff/prescaler.toml sweep_4g --corner tt -j 1 --out build/signoff/sweep_4g` | `python3 -m prescaler_meas.post divide --fin 4e9 --amplitude 0.1 --stop 2.275e-08` |
+| 8 | `signoff sim signoff/prescaler.toml sweep_8g --corner tt -j 1 --out build/signoff/sweep_8g` | `python3 -m prescaler_meas.post divide --fin 8e9 --amplitude 0.1 --stop 1.137e-08` |
+| 12 | `signoff sim signoff/prescaler.toml sweep_12g --corner tt -j 1 --out build/signoff/sweep_12g` | `python3 -m prescaler_meas.post divide --fin 12e9 --amplitude 0.1 --stop 7.583e-09` |
+| 16 | `signoff sim signoff/prescaler.toml sweep_16g --corner tt -j 1 --out build/signoff/sweep_16g` | `python3 -m prescaler_meas.post divide --fin 16e9 --amplitude 0.1 --stop 5.687e-09` |
+| 20 | `signoff sim signoff/prescaler.toml sweep_20g --corner tt -j 1 --out build/signoff/sweep_20g` | `python3 -m prescaler_meas.post divide --fin 20e9 --amplitude 0.1 --stop 4.55e-09` |
+| 24 | `signoff sim signoff/prescaler.toml sweep_24g --corner tt -j 1 --out build/signoff/sweep_24g` | `python3 -m prescaler_meas.post divide --fin 24e9 --amplitude 0.1 --stop 3.792e-09` |
+| 28 | `signoff sim signoff/prescaler.toml sweep_28g --corner tt -j 1 --out build/signoff/sweep_28g` | `python3 -m prescaler_meas.post divide --fin 28e9 --amplitude 0.1 --stop 3.25e-09` |
+| 30 | `signoff sim signoff/prescaler.toml sweep_30g --corner tt -j 1 --out build/signoff/sweep_30g` | `python3 -m prescaler_meas.post divide --fin 30e9 --amplitude 0.1 --stop 3.033e-09` |
+| 32 | `signoff sim signoff/prescaler.toml sweep_32g --corner tt -j 1 --out build/signoff/sweep_32g` | `python3 -m prescaler_meas.post divide --fin 32e9 --amplitude 0.1 --stop 2.844e-09` |
