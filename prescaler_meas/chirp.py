@@ -9,8 +9,8 @@ from .edges import crossings, find_edges
 from .waveform import MeasurementError, read_wrdata
 
 
-# A divider's own delay moves its edges by a few tenths of an input period through the chirp, so
-# an edge slips when its phase moves half an input period from where the edges before it were.
+# The divider's delay is fixed in time, so its edges move against the source as the chirp's period
+# shrinks. An edge slips only when its phase moves half an input period from its reference.
 SLIP_BAND = 0.5         # input periods either side of the reference phase
 
 

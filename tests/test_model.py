@@ -1,4 +1,6 @@
 import sys
+import threading
+import time
 
 import pytest
 
@@ -51,3 +53,23 @@ def test_a_missing_parameter_fails_the_build(tmp_path):
     broken = bench.Model(tmp_path)
     with pytest.raises(MeasurementError, match="iverilog"):
         broken.build({"LIMITER_GAIN": 3.5})
+
+
+def test_slots_serve_the_lowest_rank_first():
+    slots = bench.Slots(1)
+    order = []
+
+    def wait(rank):
+        with slots.held(rank):
+            order.append(rank)
+
+    ranks = [bench.CURVE_RANK, bench.FIRST_RANK, bench.TRANSISTOR_RANK]
+    with slots.held(bench.CURVE_RANK):
+        waiting = [threading.Thread(target=wait, args=(rank,)) for rank in ranks]
+        for thread in waiting:
+            thread.start()
+        while len(slots.waiting) < len(ranks):
+            time.sleep(0.01)
+    for thread in waiting:
+        thread.join(5)
+    assert order == sorted(ranks)
