@@ -96,7 +96,7 @@ def main():
     extracted = next(figures for view, _, figures, _ in results if view == "extracted")
     lines += [
         "",
-        f"The model's curve in doc/data/model_curve.csv comes from the extracted run at 24 GHz, with its",
+        f"The model's curve in doc/data/model_curve.csv comes from the extracted run, with its",
         f"output amplitude at 100 mV in. In that run the model gives chirp_slips = {extracted['chirp_slips']:.0f} and",
         f"sens30_mv = {extracted['model_sens30_mv']:.3f}. One whole sensitivity point of the model (a bisection at 24 GHz)",
         f"took {extracted['model_point_cpu_s']:.2f} s of CPU time against {extracted['transistor_run_cpu_s']:.1f} s for one",

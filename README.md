@@ -51,9 +51,9 @@ These run outside CI, and their results are committed with their generators.
 | crossings of the specification's ranges | `make crossings` | doc/crossings.md | every block bench ran; reference_tolerance_vbc misses by 1.6 mV (301.6 mV) with bcs bipolars against wcs resistors |
 | VCE and forward VBC at 4, 8 and 16 GHz, 700 mV | `make stress-sweep` | doc/stress_sweep.md | within 1.5 V and 300 mV everywhere it ran (1.459 V, 280.9 mV at worst); fast_hot at 4 GHz did not converge |
 | the drawn core's wiring scaled by 1, 1.5 and 2 | `make wireload` | doc/wireload.md | every speed row holds at k = 1; at k = 1.5 div30_100mv and core_free_running fail at the slow corners, and at k = 2 ten row and corner pairs fail |
-| division from 4 to 32 GHz at tt, 100 mV, extracted core | `make output-sweep` | doc/output_sweep.md, doc/data/output_sweep.csv | divides by 6 at all nine frequencies, with 0.0458 % period error at worst (32 GHz), duty 49.759 to 49.967 % and 238.95 to 258.35 mV out; 31 to 38 s of wall time per point, two at a time |
+| division from 4 to 32 GHz at tt, 100 mV, extracted core | `make output-sweep` | doc/output_sweep.md, doc/data/output_sweep.csv | divides by 6 at all nine frequencies, with 0.0458 % period error at worst (32 GHz), duty 49.759 to 49.967 % and 238.95 to 258.35 mV out, the model's output within 0.59 dB of it; 12 to 15 s of wall time per point, two at a time beside one model_curve run |
 | start with 20 mismatch samples at slow_cold | `signoff sim signoff/prescaler.toml start --corner slow_cold --samples 20` | doc/blocks/core.md | pins 11.28 to 12.43 input cycles, core 6.03 to 6.09 |
-| minimum input amplitude at 24 and 30 GHz, schematic and extracted, with the model's curve, tt | `make sensitivity` | doc/sensitivity.md, doc/data/transistor_sensitivity.csv, doc/data/model_curve.csv | transistors 7.566 and 2.224 mV extracted, 14.935 and 12.199 mV schematic; the model (then at a 0.2 ps step) within 1.22 and 3.65 dB extracted, 0.06 and 0.19 dB schematic |
+| minimum input amplitude at 24 and 30 GHz, schematic and extracted, with the model's curve, tt | `make sensitivity` | doc/sensitivity.md, doc/data/transistor_sensitivity.csv, doc/data/model_curve.csv | transistors 7.551 and 2.231 mV extracted, 14.926 and 12.341 mV schematic; the model within 0.45 and 2.62 dB extracted, 0.96 and 0.96 dB schematic |
 | additive jitter and phase-noise floor at tt | `make noise` | doc/noise.md | 92 fs rms per output edge at 100 mV in, a floor of -151.7 dBc/Hz at 4 GHz; an estimate from .noise at rest points and a transient slope, schematic limiter, latch and bias, extracted core |
 
 The misses of these runs are listed in signoff/pending.

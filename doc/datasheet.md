@@ -63,10 +63,10 @@ The minimum input amplitude is the smallest differential open-circuit source amp
 
 | f_in | transistors, schematic | transistors, extracted | model, extracted core |
 |---|---|---|---|
-| 24 GHz | 14.935 mV | 7.566 mV | 6.577 mV |
-| 30 GHz | 12.199 mV | 2.224 mV | 1.461 mV |
+| 24 GHz | 14.926 mV | 7.551 mV | 7.171 mV |
+| 30 GHz | 12.341 mV | 2.231 mV | 1.649 mV |
 
-These points come from `make sensitivity` (doc/sensitivity.md), run with the model at its earlier time step of 0.2 ps (commit 5198132). The model as signed off steps at 0.4 ps and gives 6.464 mV at 24 GHz and 1.487 mV at 30 GHz in the CI run, against 7.546 mV for the transistors at 24 GHz.
+These points come from `make sensitivity` (doc/sensitivity.md), with the model's steering fitted at 16 GHz. The model is 0.45 dB from the extracted transistors at 24 GHz and 2.62 dB at 30 GHz.
 
 The model agrees with the transistors within 1.34 dB at 24 GHz, tt (model_agreement, CI run), and holds sens30_mv at 23.2 mV (slow_hot) or less at every corner (model_sens30, CI run, model). Through a linear chirp of 22 to 26 GHz in 100 ns at 100 mV the model counts no slip (model_chirp, CI run, model).
 
@@ -90,7 +90,7 @@ The output is DC-coupled and right from the first core edge. Into 100 ohm in par
 | output amplitude (mV), extracted | 258.4 | 251.3 | 247.2 | 245.0 | 242.7 | 241.7 | 240.5 | 239.8 | 239.0 |
 | duty cycle (%), extracted | 49.97 | 49.94 | 49.92 | 49.90 | 49.87 | 49.84 | 49.80 | 49.78 | 49.76 |
 
-These come from `make output-sweep` (doc/output_sweep.md). The model's output amplitude at 100 mV in is 228.6 to 228.8 mV over the same range (doc/data/model_curve.csv), since its buffer has no frequency-dependent input.
+These come from `make output-sweep` (doc/output_sweep.md). The model's output amplitude at 100 mV in falls from 250.7 mV at 4 GHz to 223.7 mV at 32 GHz (doc/data/model_curve.csv), within 0.59 dB of the transistors' at every swept frequency (doc/output_sweep.md).
 
 ## Power
 
