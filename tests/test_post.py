@@ -9,6 +9,7 @@ FREQUENCY = 24e9
 
 
 CYCLES = 91
+STOP = str(CYCLES / FREQUENCY)
 
 
 def write_division(folder, output_factory, amplitude=0.1, cycles=CYCLES, tail_line=1.18):
@@ -33,7 +34,7 @@ def folder(tmp_path, monkeypatch):
 
 def test_divide_prints_every_figure(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY, amplitude=0.25))
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 0
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 0
     values = figures(capsys.readouterr().out)
     assert values["period_err_pct"] < 0.1
     assert values["duty_pct"] == pytest.approx(50, abs=0.3)
@@ -43,13 +44,13 @@ def test_divide_prints_every_figure(folder, capsys):
 
 
 def test_divide_without_its_file_fails(folder, capsys):
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
 def test_divide_with_a_wrong_source_amplitude_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), amplitude=0.2)
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
 
 
 def late_divider(time, change):
@@ -81,7 +82,7 @@ def test_start_state_that_never_settles_scores_its_length_plus_one(tmp_path):
 
 
 def test_start_state_cut_short_fails(tmp_path):
-    with pytest.raises(post.MeasurementError, match="before the run's"):
+    with pytest.raises(post.MeasurementError, match="short of the deck's stop"):
         judge_state(write_state(tmp_path / "start.txt", cycles=70))
 
 
@@ -115,11 +116,30 @@ def test_worst_start_takes_each_figure_from_its_own_state():
 
 def test_division_run_cut_short_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), cycles=40)
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
-    assert "shorter" in capsys.readouterr().err
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
+    assert "short of the deck's stop" in capsys.readouterr().err
+
+
+def test_division_run_cut_after_70_of_91_cycles_fails(folder, capsys):
+    # 70 cycles still hold the judged window, so only the deck's stop time shows the cut.
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), cycles=70)
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
+    assert "short of the deck's stop" in capsys.readouterr().err
+
+
+def test_division_run_a_step_short_of_its_stop_passes(folder, capsys):
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY))
+    late = str(CYCLES / FREQUENCY + 0.5 / (synth.STEP_PER_CYCLE * FREQUENCY))
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", late]) == 0
+
+
+def test_division_without_a_stop_time_fails(folder):
+    write_division(folder, lambda t: synth.divider_output(t, FREQUENCY))
+    with pytest.raises(SystemExit):
+        post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"])
 
 
 def test_divide_after_a_failed_operating_point_fails(folder, capsys):
     write_division(folder, lambda t: synth.divider_output(t, FREQUENCY), tail_line=0.0)
-    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1"]) == 1
+    assert post.main(["divide", "--fin", "24e9", "--amplitude", "0.1", "--stop", STOP]) == 1
     assert "operating point" in capsys.readouterr().err

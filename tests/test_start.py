@@ -56,8 +56,8 @@ def test_start_that_never_settles_scores_its_length_plus_one(tmp_path):
 
 @pytest.mark.parametrize("setting, message", [
     ({"011": {"exit": 1}}, "state 011: ngspice exited with 1"),
-    ({"110": {"cycles": 70}}, "before the run's"),
-    ({"000": {"cycles": 10}}, "before the run's"),
+    ({"110": {"cycles": 70}}, "short of the deck's stop"),
+    ({"000": {"cycles": 10}}, "short of the deck's stop"),
 ])
 def test_start_with_one_state_failed_or_short_fails(tmp_path, setting, message):
     result = run_start(tmp_path, setting)
