@@ -84,7 +84,15 @@ The tests (builds the drawn core from source, runs pytest on the measurement cod
 
     make test
 
-The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, make, the KLayout Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Icarus Verilog 13 (iverilog -g2012, vvp) for the model, and Python 3 with numpy, pytest, gdstk and matplotlib (`pip install -r requirements.txt`). Only a SIGNOFF PASS verdict is signed off. Today the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, make, GNU time (/usr/bin/time), the KLayout Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Icarus Verilog 13 (iverilog -g2012, vvp) for the model, and Python 3 with numpy, pytest, gdstk and matplotlib. Only a SIGNOFF PASS verdict is signed off. Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+
+The Python packages go into a virtual environment of the project's own, because Debian's python3 refuses pip outside one. CI (.ci/run) does the same:
+
+    python3 -m venv build/venv
+    build/venv/bin/python3 -m pip install -r requirements.txt
+    export PATH=$PWD/build/venv/bin:$PATH
+
+With build/venv/bin first on PATH, make, pytest and the post scripts that signoff starts with `python3` all use it. `make test` prints each configuration's wall and CPU time, and .ci/run prints the whole run's against the plan's budget of 200 CPU minutes.
 
 The IP has no synthesised logic: no reset, mode pin or register. Its only logic is the ECL ring, judged at transistor level, so no logic testbench, reset test or OpenROAD flow applies.
 
