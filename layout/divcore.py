@@ -79,12 +79,13 @@ def main():
     library = Library(DEVICE_FILE)
     pins = {}
     _, pins["follower"] = follower.draw(library, sizes["follower"])
+    _, pins["follower_fix"] = follower.draw(library, sizes["follower_fix"], "follower_fix")
     clock_x = abs(pins["follower"]["op"][1])
     for name in ("latch", "latch_fix"):
         _, pins[name] = latch.draw(library, sizes[name], name, clock_span=clock_x + 0.5)
     PINS.parent.mkdir(parents=True, exist_ok=True)
     PINS.write_text(json.dumps(pins, indent=1))
-    for name in ("follower", "latch", "latch_fix"):
+    for name in ("follower", "follower_fix", "latch", "latch_fix"):
         library.write(OUT.with_name(f"{name}.gds"), name)
     top = library.new("divcore")
     draw_core(top, library, pins, clock_x)
@@ -122,8 +123,8 @@ class Wires:
 
 def columns(library):
     """Column centres; the gap after the first column keeps the clock split points clear of column 2's runs."""
-    half = {name: half_width(library, name) for name in ("latch", "latch_fix", "follower")}
-    widths = [max(half["latch_fix"], half["latch"], half["follower"]),
+    half = {name: half_width(library, name) for name in ("latch", "latch_fix", "follower", "follower_fix")}
+    widths = [max(half["latch_fix"], half["latch"], half["follower_fix"]),
               max(half["latch"], half["follower"]), max(half["latch"], half["follower"])]
     offset = -3.5                                   # (c1 + c3) / 2 - c2
     second_gap = GAP
@@ -150,10 +151,12 @@ def draw_core(top, library, pins, clock_x):
     wires = Wires(top)
     centres, right = columns(library)
     left = 0.0
-    latch_pins, fix_pins, follower_pins = pins["latch"], pins["latch_fix"], pins["follower"]
+    latch_pins = pins["latch"]
     _, _, _, latch_top = library.bbox("latch")
     _, _, _, fix_top = library.bbox("latch_fix")
-    _, follower_bottom, _, follower_top = library.bbox("follower")
+    boxes = [library.bbox(name) for name in ("follower", "follower_fix")]
+    follower_bottom = min(box[1] for box in boxes)
+    follower_top = max(box[3] for box in boxes)
     drop = clock_x + 1.35                            # clock input drops onto the coupling caps
 
     # ROWS: slaves with their top edge on y = 0, masters with their tail rows level above the channel
@@ -166,7 +169,8 @@ def draw_core(top, library, pins, clock_x):
         cell = "latch_fix" if column == 0 else "latch"
         masters.append(Placed(top, library, cell, pins[cell], centre, master_y, "master"))
         slaves.append(Placed(top, library, "latch", latch_pins, centre, slave_y, "slave"))
-        followers.append(Placed(top, library, "follower", follower_pins, centre, follower_y, "plain"))
+        branch = "follower_fix" if column == 0 else "follower"
+        followers.append(Placed(top, library, branch, pins[branch], centre, follower_y, "plain"))
 
     # CLOCK LINES
     # Each follower emitter joins its clock line halfway between the master's and the slave's clock

@@ -1,11 +1,12 @@
 .include follower.spice
+.include follower_fix.spice
 .include latch.spice
 .include latch_fix.spice
 
 .subckt divcore vcc gnd ckp ckn qp qn vbt vfb
 
 * CLOCK FOLLOWERS
-xf1 vcc gnd ckp ckn k1p k1n vfb follower
+xf1 vcc gnd ckp ckn k1p k1n vfb follower_fix
 xf2 vcc gnd ckp ckn k2p k2n vfb follower
 xf3 vcc gnd ckp ckn k3p k3n vfb follower
 
