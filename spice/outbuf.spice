@@ -53,9 +53,9 @@ xqon3 outp pbn tail gnd npn13G2 Nx=1
 xqon4 outp pbn tail gnd npn13G2 Nx=1
 
 * LOADS
-xrlp cm outp gnd rppd w=10u l=8.1u b=0  $ 217 ohm, 41 ohm of transfer into 100 ohm
-xrln cm outn gnd rppd w=10u l=8.1u b=0
-xrcm vcc cm gnd rppd w=20u l=1.9u b=0  $ 28 ohm
+xrlp cm outp gnd rppd w=10u l=10.9u b=0  $ 290 ohm, 43 ohm of transfer into 100 ohm
+xrln cm outn gnd rppd w=10u l=10.9u b=0
+xrcm vcc cm gnd rppd w=20u l=0.5u b=0  $ 9.5 ohm
 
 * TAIL
 * Three vbt tails carry 3.6 mA and the resistor 2.8 mA at tt. The resistor's current is the tail
@@ -68,7 +68,7 @@ xqt3 tail vbt te3 gnd npn13G2 Nx=1
 xrt1 te1 gnd gnd rppd w=2u l=1.67u b=0  $ 250 ohm drops 0.3 V at 1.2 mA
 xrt2 te2 gnd gnd rppd w=2u l=1.67u b=0
 xrt3 te3 gnd gnd rppd w=2u l=1.67u b=0
-xrtail tail gnd gnd rppd w=2u l=3.3u b=0  $ 463 ohm
+xrtail tail gnd gnd rppd w=2u l=4.54u b=0  $ 620 ohm
 
 * WIRE LOAD ESTIMATES
 cwe1p e1p gnd 2f
