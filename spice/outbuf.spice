@@ -58,7 +58,7 @@ xrln cm outn gnd rppd w=10u l=10.9u b=0
 xrcm vcc cm gnd rppd w=20u l=0.5u b=0  $ 9.5 ohm
 
 * TAIL
-* Three vbt tails carry 3.6 mA and the resistor 2.8 mA at tt. The resistor's current is the tail
+* Three vbt tails carry 3.6 mA and the resistor 2.1 mA at tt. The resistor's current is the tail
 * node over rppd, so its part of the common-mode drop follows the loads' sheet resistance and grows
 * with VCC. The vbt tails' part follows neither, and with five of them the drop moved by 90 mV
 * against the pair's emitters between the resistor corners.

@@ -23,7 +23,9 @@ xcore vcc 0 ckp ckn qp qn vbt vfb divcore
 set num_threads=1
 save v(inp) v(inn) v(ckp) v(ckn) v(xcore.k1p) v(xcore.k1n) v(vbt)
 + v(xdut.bp) v(xdut.bn) v(xdut.cp) v(xdut.cn) v(xdut.e) v(xdut.top) v(xdut.bl1) v(xdut.bm1) v(xdut.bl2) v(xdut.bm2)
-+ v(xdut.et1) v(xdut.et2) v(xdut.et3) v(xdut.et4)
++ v(xdut.et1) v(xdut.et2) v(xdut.et3) v(xdut.et4) v(xdut.o1p) v(xdut.o1n)
++ v(xdut.b2p) v(xdut.b2n) v(xdut.c2p) v(xdut.c2n) v(xdut.e2) v(xdut.e2t1) v(xdut.cf)
++ v(xdut.d1) v(xdut.dm1) v(xdut.d2) v(xdut.dm2)
 
 * 48 input cycles; swings are read over the last 24
 * 40 MV IN
@@ -139,26 +141,82 @@ if vce > vce_max_v
   set vce_device = xdut.xqt4
 end
 
-let vce = vecmax(v(xdut.top) - v(ckp))
+let vce = vecmax(v(xdut.top) - v(xdut.o1p))
 let vbc = 1000*vecmax(v(xdut.cp) - v(xdut.top))
 if vce > vce_max_v
   let vce_max_v = vce
-  set vce_device = xdut.xqfp1-xqfp2
+  set vce_device = xdut.xqfp
 end
 if vbc > vbc_max_mv
   let vbc_max_mv = vbc
-  set vbc_device = xdut.xqfp1-xqfp2
+  set vbc_device = xdut.xqfp
 end
 
-let vce = vecmax(v(xdut.top) - v(ckn))
+let vce = vecmax(v(xdut.top) - v(xdut.o1n))
 let vbc = 1000*vecmax(v(xdut.cn) - v(xdut.top))
 if vce > vce_max_v
   let vce_max_v = vce
-  set vce_device = xdut.xqfn1-xqfn2
+  set vce_device = xdut.xqfn
 end
 if vbc > vbc_max_mv
   let vbc_max_mv = vbc
-  set vbc_device = xdut.xqfn1-xqfn2
+  set vbc_device = xdut.xqfn
+end
+
+* second pair, tail and output followers
+let vce = vecmax(v(xdut.c2n) - v(xdut.e2))
+let vbc = 1000*vecmax(v(xdut.b2p) - v(xdut.c2n))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2p1-xq2p2
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2p1-xq2p2
+end
+
+let vce = vecmax(v(xdut.c2p) - v(xdut.e2))
+let vbc = 1000*vecmax(v(xdut.b2n) - v(xdut.c2p))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2n1-xq2n2
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2n1-xq2n2
+end
+
+let vce = vecmax(v(xdut.e2) - v(xdut.e2t1))
+let vbc = 1000*vecmax(v(vbt) - v(xdut.e2))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2t1
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2t1-xq2t4
+end
+
+let vce = vecmax(v(xdut.cf) - v(ckp))
+let vbc = 1000*vecmax(v(xdut.c2p) - v(xdut.cf))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2fp
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2fp
+end
+
+let vce = vecmax(v(xdut.cf) - v(ckn))
+let vbc = 1000*vecmax(v(xdut.c2n) - v(xdut.cf))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2fn
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2fn
 end
 
 * bleed multipliers
@@ -182,6 +240,28 @@ end
 if vbc > vbc_max_mv
   let vbc_max_mv = vbc
   set vbc_device = xdut.xqm2
+end
+
+let vce = vecmax(v(xdut.d1) - v(xdut.d2))
+let vbc = 1000*vecmax(v(xdut.dm1) - v(xdut.d1))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2m1
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2m1
+end
+
+let vce = vecmax(v(xdut.d2))
+let vbc = 1000*vecmax(v(xdut.dm2) - v(xdut.d2))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_device = xdut.xq2m2
+end
+if vbc > vbc_max_mv
+  let vbc_max_mv = vbc
+  set vbc_device = xdut.xq2m2
 end
 
 echo vce_max_v = $&vce_max_v

@@ -1,71 +1,72 @@
 # Limiter
 
-The limiter squares the VCO sine into the clock for the core. A pair of four Nx=1 npn13G2 per side over four degenerated vbt tails switches 2 mA into rsil loads, and two followers per side drive the core's three follower pairs. This note covers the pair's common-mode drop and its bleed, which were resized for power. Gain, bandwidth and the clock window are in doc/failures/limiter-gain-bandwidth.md and limiter-clock-window.md and did not change.
-
-## With the drawn core as its load
-
-Block benches with the extracted core as the limiter's load (`signoff sim signoff/prescaler.toml limiter_gain --corner C -j 1`, and limiter_swing):
-
-| corner | gain at 1 GHz | gain at 24 GHz, to k1p, k1n | -3 dB bandwidth | ckp, ckn at 40 mV in | k1p at 40 mV in | k1p at 700 mV in | largest VCE | largest forward VBC |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10.9 dB | 6.9 dB | 26.9 GHz | 51.4 mV | 43.5 mV | 94.8 mV | 1.333 V | 207.6 mV |
-| slow_cold | 10.8 dB | 6.3 dB | 26.1 GHz | 49.3 mV | 40.4 mV | 75.9 mV | 1.342 V | 234.3 mV |
-| slow_hot | 12.1 dB | 3.6 dB | 17.3 GHz | 40.7 mV | 30.2 mV | 81.4 mV | 1.203 V | 384.7 mV |
-| fast_hot | 10.5 dB | 6.7 dB | 26.8 GHz | 49.9 mV | 42.5 mV | 115.4 mV | 1.408 V | 207.2 mV |
-
-The clock figures are per side, at the core's inputs (ckp, ckn) and at the first follower pair's clock-pair base (k1p), over the last nanosecond of a 2 ns run. The VCE and VBC columns are of the limiter's devices at the corner's own supply and temperature, so the slow_hot VBC is at 3.0 V, 125 C; the rows judge 3.6 V for VCE and 3.0 V, -40 C for VBC (doc/crossings.md and the stress bench). At slow_hot the bandwidth falls to 17.3 GHz, and the clock-pair bases get 30 mV per side for 40 mV in against the 50 mV the plan budgeted, which is where div24_40mv_mismatch misses (doc/failures/core-mismatch-window.md). The sections below are of the first cut's resizing for power, on a schematic core.
-
-## Common-mode drop
-
-The pair's collectors must follow vin (0.5 VCC + 0.5 Vbe), so the drop from VCC to the load top must rise from about 0.6 V at 3.0 V to 0.8 V at 3.6 V (-40 C, wcs). The first cut made the slope with a bleed of two diodes and 177 ohm under a 97 ohm common-mode resistor, which drew 3.5 mA at tt (limiter-cm-bleed.md).
-
-The tail and follower currents (about 3.5 to 4.3 mA) now drop 0.59 V on their own in a 140 ohm resistor at 3.0 V, -40 C (wcs), so the bleed is needed only for the slope. It starts at about 2.6 Vbe, which puts its knee just under the load top at 3.0 V. Two Vbe multipliers of 1.32 in series with 242 ohm make the knee, because one multiplier of 2.6 would carry 2.4 V across its own collector and emitter at -40 C (see doc/failures/limiter-bleed-knee.md).
+The limiter squares the VCO sine into the clock for the core in two stages. The first is a pair of four Nx=1 npn13G2 per side over four degenerated vbt tails, switching 2 mA into rsil loads, with one follower per side at 0.5 mA. The second is AC-coupled from those followers through cap_cmim, a pair of two Nx=1 devices per side over its own four vbt tails (2 mA) with rppd loads, and its own followers at 1.0 mA per side drive the core's three follower pairs. A single stage gave 6.4 dB and 17.3 GHz at slow_hot, which left the core's clock-pair bases 27 to 30 mV per side for 40 mV in (doc/failures/limiter-gain-bandwidth.md).
 
 ```
- vcc --140--+-- top (600 fF to vcc) -- rsil loads -- pair ... 
-            +--242-- bl1 --[Q, 995/3153]-- bl2 --[Q, 995/3153]-- gnd
+ inp --600f-- bp --[4 npn]-- cp (103 rsil to top) --EF 0.5 mA-- o1p --340f-- b2p --[2 npn]-- c2p (237 rppd to top2) --EF 1.0 mA-- ckp
+              |                                                              |
+             vin (6.0k)                                                     vin2 (4.0k), own divider
+ top: 168 ohm to vcc, bleed 238 ohm + two Vbe multipliers     top2: 229 ohm to vcc, bleed 450 ohm + two Vbe multipliers
+                                                              EF collectors: cf, 359 ohm to vcc, 600 fF to vcc
 ```
 
-| case (models, temp, VCC) | top - vin, first cut | top - vin, now | bleed, first cut | bleed, now |
+## Second stage
+
+- Gain. Each stage is sized from dV/(2 VT + I re/n). The second pair's swing (dV 0.47 V on 237 ohm) sets the largest clock at 700 mV in, and rppd holds it flat in temperature. The coupling passes 0.9 of the first stage's output, and neutralization caps of 13.5 fF (collector to opposite base) cancel the pair's Miller load and part of the coupling's, which adds 1.8 dB at 24 GHz at slow_hot and 0.9 dB at fast_hot. The ac response shows no peaking, and the limiter does not oscillate with its input at rest.
+- Devices. Two per side is the optimum at 24 GHz, slow_hot: one gave 1.2 dB less through its own re, three and four gave 0.3 and 1.0 dB less through the coupling's load.
+- Bases. The second pair's bases sit on their own copy of vin's divider (13.4k and 15.6k over a diode, 0.1 mA), 48 mV above vin at 3.0 V, -40 C (doc/failures/limiter-second-tail-reference.md).
+- Common mode. top2 follows the same law as the first stage's top, with its own 229 ohm resistor and bleed, so top2 - vin2 is 0.42 V at 3.0 V, -40 C and 0.53 V at 3.6 V, -40 C.
+- Followers. Their collectors share a 359 ohm resistor that drops about what top2 does, decoupled by 600 fF.
+
+The first stage's loads went from 150 to 103 ohm and its bleed multipliers took rsil top resistors. Both hold the first pair's forward VBC at 3.0 V, 125 C, which was 400 mV (doc/failures/limiter-hot-vbc.md).
+
+## Gain and clock
+
+limiter_gain bench (`signoff sim signoff/prescaler.toml limiter_gain --corner C -j 1`, extracted core as the load, no top-level wire estimate on ckp):
+
+| corner | gain at 1 GHz | to ckp at 24 GHz | to k1p at 24 GHz | -3 dB bandwidth |
 |---|---|---|---|---|
-| wcs, -40 C, 3.0 V | 0.468 V | 0.466 V | 2.12 mA | 0.41 mA |
-| wcs, -40 C, 3.6 V | 0.564 V | 0.565 V | 3.58 mA | 1.26 mA |
-| typ, 27 C, 3.3 V | 0.520 V | 0.528 V | 3.52 mA | 1.20 mA |
-| wcs, 125 C, 3.0 V | 0.503 V | 0.485 V | 2.78 mA | 0.94 mA |
-| bcs, 125 C, 3.6 V | 0.566 V | 0.568 V | 5.43 mA | 2.44 mA |
-| bcs, -40 C, 3.0 V | 0.458 V | 0.487 V | 2.77 mA | 0.57 mA |
+| tt | 21.9 dB | 19.5 dB | 17.9 dB | 25.4 GHz |
+| slow_cold | 22.8 dB | 19.8 dB | 17.9 dB | 24.0 GHz |
+| slow_hot | 21.8 dB | 15.0 dB | 12.2 dB | 19.3 GHz |
+| fast_hot | 19.8 dB | 17.6 dB | 16.1 dB | 26.4 GHz |
 
-These are operating points of the limiter with the bias block and 50 ohm inputs (ngspice op runs outside the committed benches, schematic). The knee's temperature slope is steeper than the old diodes', so the top sits 18 to 21 mV lower at 125 C with wcs models. That only lowers the off device's VCE there.
+The 12 dB budget at 24 GHz, slow_hot, is met with 3.0 dB to spare. The 35 GHz bandwidth is not (19.3 GHz), and the clock rows below are what the core needs.
 
-## Levels at 700 mV in
+clock_swing bench (`signoff sim signoff/prescaler.toml clock_swing --corner C -j 1`, whole prescaler with the extracted core), amplitude per side over the last 18 of 36 input cycles:
 
-limiter_swing (schematic, core as the load), worst limiter device over the run, first cut against now:
+| corner | ckp at 40 mV in | smallest of the six clock-pair bases, 40 mV in (row clock_min_40mv, at least 50) | flip-flop 1's bases, 40 mV in | ckp at 700 mV in | largest of the six, 700 mV in (row clock_max_700mv, at most 150) |
+|---|---|---|---|---|---|
+| tt | 110.8 mV | 96.2 mV | 98.2 mV | 130.8 mV | 119.5 mV |
+| slow_cold | 96.3 mV | 81.6 mV | 83.0 mV | 107.1 mV | 95.3 mV |
+| slow_hot | 73.6 mV | 55.3 mV | 56.6 mV | 97.2 mV | 78.9 mV |
+| fast_hot | 108.2 mV | 93.7 mV | 95.8 mV | 148.7 mV | 136.0 mV |
 
-| condition | first cut | now | device |
-|---|---|---|---|
-| VCE at 3.6 V, tt | 1.372 V | 1.376 V | pair |
-| VCE at 3.6 V, slow_cold | 1.442 V | 1.443 V | pair |
-| VCE at 3.6 V, slow_hot | 1.326 V | 1.303 V | pair, tail |
-| VCE at 3.6 V, fast_hot | 1.433 V | 1.433 V | tail |
-| VBC at 3.0 V, -40 C, tt | 204.6 mV | 192.3 mV | pair |
-| VBC at 3.0 V, -40 C, slow_cold and slow_hot | 244.5 mV | 246.6 mV | pair |
-| VBC at 3.0 V, -40 C, fast_hot | 158.8 mV | 132.7 mV | tail |
+The smallest clock keeps 5.3 mV (11 %) above its row at slow_hot, and the largest 14 mV (9 %) below its row at fast_hot. The two ends are tied through the second stage's swing, so more of one costs the other. The clock lines from the limiter to the core (5 fF in the limiter and 10 fF in the top's estimate) cost 5 mV of the smallest clock, and followers at 0.88 mA instead of 1.0 mA would cost 4 mV more (design runs of the limiter with the extracted core, outside the committed benches).
 
-Commands: `signoff sim signoff/prescaler.toml limiter_swing --corner C --at vdd=3.6`, and `--at vdd=3.0 --at temp=-40` for VBC. The multipliers sit at VCE 1.10 to 1.24 V with their base-collector reverse biased (stress, whole circuit). The whole-circuit stress runs give vce_max 1.4346 V (limiter pair, slow_cold at 3.6 V) and 1.4299 V (limiter tail, fast_hot), as before.
+## Levels
 
-## Clock at the core
+Stress bench on the whole circuit, extracted core (`signoff sim signoff/prescaler.toml stress --corner tt,slow_cold,slow_hot,fast_hot -j 4`, which runs every row's settings), limiter devices only:
 
-| corner | core_40mv_mv, first cut | now | core_700mv_mv, first cut | now |
-|---|---|---|---|---|
-| tt | 48.127 | 48.152 | 117.183 | 117.262 |
-| slow_cold | 47.678 | 47.663 | 98.438 | 98.338 |
-| slow_hot | 36.043 | 35.892 | 109.250 | 108.385 |
-| fast_hot | 44.570 | 44.575 | 135.531 | 135.543 |
+| condition | worst limiter device | value |
+|---|---|---|
+| VCE at 3.6 V, slow_cold | first pair | 1.439 V |
+| VCE at 3.6 V, fast_hot | first tail | 1.41 V |
+| VCE at 3.6 V, 180 uA, slow_cold | first pair | 1.455 V |
+| VCE at 3.6 V, 180 uA, fast_hot | first tail | 1.453 V |
+| forward VBC at 3.0 V, 125 C, slow_hot | first pair | 227.5 mV |
+| forward VBC at 3.0 V, -40 C, slow_cold | first tail | 214.9 mV |
+| forward VBC at 3.0 V, -40 C, 220 uA, slow_cold | first tail | 269.0 mV |
+| forward VBC at 3.0 V, -40 C, 220 uA, slow_cold | second pair | 247.4 mV |
 
-(`signoff sim signoff/prescaler.toml limiter_swing --corner C`, schematic.) The 40 mV clock is 0.15 mV smaller at slow_hot and 0.015 mV smaller at slow_cold, and the 700 mV clock is 0.08 mV larger at tt and 0.01 mV larger at fast_hot. These are misses of the rule that neither may move the wrong way, though at most 0.4 %. The slow_hot loss follows the lower top at 125 C, where the on device is deeper in saturation.
+The worst device of the whole circuit at 3.0 V is in the core in each of these runs (doc/blocks/core.md). The second stage's output followers reach 1.39 V of VCE at 3.0 V, -40 C and up to 225 mV of forward VBC at 3.6 V, 125 C, where no row judges VBC.
+
+## Power
+
+The limiter and the bias block draw 10.4 mA at 3.3 V, 27 C (operating point, schematic): 2 + 2 mA of tails, 2 x 0.5 mA and 2 x 1.0 mA of followers, 1.0 and 0.85 mA of bleed, 0.1 mA for the second stage's reference. div24 at tt gives 116.96 mW for the whole prescaler, against the 113 mW aim (doc/failures/power-second-stage.md).
 
 ## Margins
 
-- The pair's VBC at 3.0 V, -40 C (wcs) is 246.6 mV, 3 mV under the 250 mV aim and 53 mV under the row.
-- The pair's VCE at 3.6 V, -40 C (wcs) is 1.443 V, 57 mV under the row, and the tail's at fast_hot 1.433 V.
-- The bleed saves 2.3 mA at tt. div24 at tt gives 88.65 mW for the whole prescaler with the new output buffer, against 96.9 mW before.
+- Smallest clock 55.3 mV at slow_hot against 50 mV, largest 136.0 mV at fast_hot against 150 mV (clock_swing, extracted core).
+- First pair's VCE 1.455 V at 3.6 V with 180 uA (slow_cold), 45 mV under the row.
+- First pair's forward VBC at 3.0 V, 125 C 227.5 mV, 72 mV under the row no_saturation_hot. The whole circuit's worst there is M1's data pair (287.9 mV, slow_hot).

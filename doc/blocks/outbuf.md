@@ -3,9 +3,9 @@
 The buffer takes the last latch's collector-level output (divp, divn) and drives the synthesizer's 100 ohm differential input in parallel with 50 fF. It is a double emitter follower into a differential pair, DC-coupled, so that a state held by the operating point leaves no charge to recover once the core starts to toggle.
 
 ```
- ip --EF1--e1--EF2--e2--+--R1 5.41k--+-- pbp --[4 x npn]--+-- tail --[3 vbt tails + 463]-- gnd
+ ip --EF1--e1--EF2--e2--+--R1 5.41k--+-- pbp --[4 x npn]--+-- tail --[3 vbt tails + 620]-- gnd
                         +---C1 150f--+                     |
-                                     +--R2 3.23k-- lift    outn --217-- cm --28-- vcc
+                                     +--R2 3.23k-- lift    outn --290-- cm --9.5-- vcc
  lift = vcc --1.21k-- + --164-- 3 diodes -- gnd, 600 fF        (n side mirrored)
  EF2 collectors share one diode from vcc (c2 = vcc - Vbe)
 ```
@@ -33,12 +33,15 @@ These are from the outbuf_amp bench (`signoff sim signoff/prescaler.toml outbuf_
 - EF2 runs at about 0.55 mA (2.54k), enough to slew C1 in series with the pair's input (about 45 fF) by 0.2 V in 15 ps.
 - R1 and R2 set the DC ratio and keep the divider's resistance at 2.0k, so the pair's base current costs only a quarter of the DC ratio. Larger resistors cost less lift current but took half of it at slow_hot.
 - Four pair devices per side keep the input near 65 fF, so 150 fF of C1 passes 0.7 of the swing.
-- Three vbt tails give 3.6 mA and a 463 ohm rppd resistor about 2.8 mA at tt. The resistor's current is the tail node over rppd, so its part of the common-mode drop follows the loads' sheet resistance and grows with VCC. With five vbt tails and 2.64k the drop moved 90 mV against the pair's emitters between the resistor corners.
-- 217 ohm loads and a 28 ohm common-mode resistor give 41 ohm of transfer into the 100 ohm load and hold the pair between the VBC limit at 3.0 V, -40 C and the VCE limit at 3.6 V.
+- Three vbt tails give 3.6 mA and a 620 ohm rppd resistor about 2.1 mA at tt, 5.7 mA in all, down from 6.4 mA with 463 ohm to pay for the limiter's second stage. The resistor's current is the tail node over rppd, so its part of the common-mode drop follows the loads' sheet resistance and grows with VCC. With five vbt tails and 2.64k the drop moved 90 mV against the pair's emitters between the resistor corners.
+- 290 ohm loads and a 9.5 ohm common-mode resistor give 43 ohm of transfer into the 100 ohm load. They keep the on side's low level where 217 and 28 ohm put it at 6.4 mA, which holds the pair between the VBC limit at 3.0 V, -40 C and the VCE limit at 3.6 V. The transfer cannot exceed 50 ohm into 100 ohm, so a 5.0 mA tail would leave about 185 mV at slow_hot (doc/failures/power-second-stage.md).
 
 The buffer draws 8.62 mA at tt (outbuf_amp), 7.00 mA at slow_cold and 10.68 mA at fast_hot, against 8.69 mA at tt for the coupled buffer of the first cut.
 
 ## Results
+
+With the 5.7 mA tail, div24 (`signoff sim signoff/prescaler.toml div24 --corner C`, extracted core) gives 229.5 mV at tt, 215.3 mV at slow_cold, 208.4 mV at slow_hot and 225.7 mV at fast_hot, with duty between 49.77 and 49.84 %. The worst buffer device in the stress runs is the pair's forward VBC of 147.3 mV at 3.0 V, -40 C, 220 uA (slow_cold). The block-bench figures below are of the 6.4 mA tail.
+
 
 Block bench outbuf_amp (bias block in place, collector-level square of 225 mV behind 190 ohm, 4 GHz, first edge at t = 0 from the held state), with the three-tail design:
 

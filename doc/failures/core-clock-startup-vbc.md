@@ -1,0 +1,26 @@
+# Clock devices and tails saturating in the first clock cycle at 220 uA
+
+## What failed
+
+reference_tolerance_vbc (at most 300 mV at 3.0 V, -40 C with 180 and 220 uA) gives 318.2 mV at slow_cold, 220 uA, on M3's and M2's clock devices (xm3_xqct 318.2 mV, xm2_xqct 317.5 mV), and 306.3 mV on a latch tail (`signoff sim signoff/prescaler.toml stress --corner tt,slow_cold,slow_hot,fast_hot -j 4`, extracted core). The limiter of one stage gave 193 mV on xm3_xqct and 293.3 mV on the tails in the same case. At 200 uA (no_saturation) the clock devices stay under M1's data pairs at 277.3 mV.
+
+## Cause
+
+The peak comes 27 ps after the start, in the first input cycle. The stress run starts the ring from its symmetric operating point, where every latch's data sits at mid-swing, so each track emitter (the clock device's collector) is 64 mV below its level in running. In the same cycle k3p rises 190 mV above its operating point, against 90 mV per side once running. The limiter's output followers slew the clock lines (about 100 fF with the core's 38.5 fF of coupling-cap bottom plates and tree) on falling edges only at their pull-down current, so ckp's mean sits 75 mV above its operating point once running. The core's 200 fF couplings absorb that shift with 0.4 ns, and until they do, the first high half-cycle reaches the bases in full. The latch tails see the mirror of it on the first low half-cycle. 220 uA adds 10 % to every tail and so to the latch swing and to the second stage's swing.
+
+## What we tried
+
+Design runs of the limiter with the extracted core, outside the committed benches, reading the highest clock-pair base over the whole run at 3.0 V, -40 C, 220 uA:
+
+| change | highest base | smallest clock at 40 mV, slow_hot |
+|---|---|---|
+| as built | 2.183 V | 55.6 mV in the design run (55.3 mV in clock_swing) |
+| output followers at 1.2 mA, loads 211 ohm | 2.166 V | 57.9 mV |
+| output followers at 1.5 mA, loads 193 ohm | 2.155 V | 60.4 mV |
+| 19 fF from each second-stage collector to its follower's emitter | 2.178 V | 39.3 mV |
+
+About 2.15 V would hold the clock devices near 290 mV. Stronger output followers cost 2 to 3.3 mW, which the power aim does not have (power-second-stage.md).
+
+## Status
+
+Unmet: 318.2 mV against 300 mV. Lighter clock lines (the core's coupling caps with their bottom plates on the follower side) would let the followers keep up without more current.
