@@ -38,8 +38,9 @@ xfixload vcc 0 fp fn ckn ckp gp gn vbt latch
 
 .control
 set num_threads=1
-* The bias mirror's operating point needs more Newton steps at fast_hot than the default.
-option itl1=10000
+* The bias mirror's operating point needs more Newton steps at fast_hot than the default, and at
+* slow_hot with 0.8 mA clock followers its gmin stepping failed until gmin was lowered to 1e-13.
+option itl1=10000 gmin=1e-13
 
 * STEERING
 * With the data balanced the latch rests at its symmetric point. The track clock device's
