@@ -7,8 +7,11 @@ hand (headroom, range, stability and start-up at the worst corner, the ring's
 sequences, CPU time) and reported only faults they could show. A second review
 of the same kind added DR15 to DR19, and a review of the first cut, with its
 benches run and its measurement code fed synthetic and real waveforms, added
-DR20 to DR26. The table keeps each failing case, the fix taken into the design
-and the test or run that now covers it.
+DR20 to DR26. A review of the drawn core added DR27 to DR35, and a review of
+the plan for the /8 mode, the second limiter stage and the 60 GHz front end
+added DR36 to DR41; DR36, DR37 and DR39 belong to the /8 mode, which is not
+built yet, and stand in signoff/pending with it. The table keeps each failing
+case, the fix taken into the design and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +245,123 @@ and the test or run that now covers it.
        slow_cold on the extracted core: the pins settle in 11.28 to 12.43
        input cycles and the core in 6.03 to 6.09, every sample corrected.
      - tables/npn13g2_gm_ft.csv; doc/blocks/core.md (start with mismatch)
+   * - DR27
+     - div24_40mv at slow_hot, mismatch sample 3, divides by 7: M1 flips on
+       its 2:1 vote, so m1 is late, and S1 in that sample takes q1 only from
+       -140 to +19 mV in its track phase. The clock at the clock-pair bases
+       was 26.6 to 28 mV per side for 40 mV in, against 50 mV.
+     - serious
+     - A second limiter stage, AC-coupled through cap_cmim onto its own
+       copy of vin's divider, with two Nx=1 devices per side on a 2 mA vbt
+       tail, rppd loads and 1.0 mA followers with their own collector
+       resistor (doc/blocks/limiter.md).
+     - div24_40mv_mismatch at every corner; project row clock_min_40mv
+       (clock_swing bench, the smallest clock per side over the six
+       latches' clock-pair bases, at least 50 mV at every corner)
+   * - DR28
+     - Flip-flop 1's clock was about 7 % smaller than the others, because
+       its follower pair drives five clock bases against three.
+     - serious
+     - Flip-flop 1's branch is its own follower subcircuit
+       (spice/follower_fix.spice) at 1.25 mA per side against 0.8 mA in the
+       other two.
+     - clock_min_40mv reads all six latches, so the weakest sets the row
+   * - DR29
+     - One limiter stage gave 6.4 dB to ckp and 17.3 GHz at slow_hot,
+       against 12 dB and 35 GHz.
+     - serious
+     - The second stage, as DR27, with neutralization caps across its pair.
+       The gain to ckp at 24 GHz, slow_hot is now 15.0 dB. The 35 GHz
+       bandwidth is not met (19.3 GHz at slow_hot), and the clock rows hold
+       what the core needs; the README lists the bandwidth among the
+       budgets not met.
+     - limiter_gain bench at every corner (doc/blocks/limiter.md);
+       clock_min_40mv and clock_max_700mv
+   * - DR30
+     - The first limiter pair reached about 385 mV forward VBC at 700 mV in
+       at 3.0 V, 125 C (slow_hot), which no row judged, and M1's 115 ohm
+       loads gave 301.6 mV at the crossing of hbt bcs with res and cap wcs.
+     - minor
+     - The first stage's loads went from 150 to 103 ohm and its bleed
+       multipliers take rsil tops. M1's loads stay at 115 ohm: at 106 and
+       110 ohm one fast_hot mismatch sample divides by 5 at 40 mV
+       (doc/failures/core-m1-loads-firm-clock.md).
+     - project row no_saturation_hot (stress bench at 3.0 V, 125 C, at most
+       300 mV); `make crossings` (doc/crossings.md)
+   * - DR31
+     - The model's 24 GHz agreement rested on a steering factor fitted to
+       core_edge under a 24 GHz clock, the 30 GHz point missed by 3.65 dB,
+       and the model's output amplitude was flat over frequency.
+     - serious
+     - The factor is fitted on core_edge under a 16 GHz clock of 100 mV per
+       side, and the bench stops if that clock comes within 5 % of 24 or
+       30 GHz. The model's buffer has its level shift's zero and pole
+       (doc/model.md).
+     - model_agreement; project row model_agreement_30 (model bench, at most
+       3 dB at tt); `make output-sweep` compares the output amplitudes
+       (doc/output_sweep.md)
+   * - DR32
+     - The chirp counter rounded each output period on its own, so an
+       output that wanders 5 input periods, or a ring free-running at
+       4.000 GHz, scored 0 slips.
+     - serious
+     - A slip is counted whenever an output edge's phase to the source moves
+       by more than half an input period, one for each whole period.
+     - tests/test_chirp.py (wandering output 5 slips, free-running ring 8 or
+       more, clean divider and slow drift 0)
+   * - DR33
+     - CI took 13 min 17 s and 76 CPU minutes, start ran its eight states in
+       series and was the long pole, and the latch_load_slip_model fault
+       reran the 14-run transistor search that its row never reads.
+     - serious
+     - start is a command bench that runs its eight states as parallel
+       ngspice processes; model_sens30 reads a model_curve bench without the
+       transistor searches; the model bench starts its transistor runs
+       first; .ci/run makes its own virtual environment and prints the
+       wall and CPU time of the whole run and of each configuration.
+     - .ci/run output; tests/test_start.py (a failed or short state fails
+       the bench)
+   * - DR34
+     - The datasheet quoted the reference-tolerance figures as vce_max and
+       no_saturation, a line was garbled, doc/model.md gave 138 mV for a
+       fault figure of 140.38 mV, a bias-schematic figure was tagged
+       extracted, and the sensitivity record predated the model's step.
+     - minor
+     - Each figure names its row, bench and reference current; the record
+       is rerun on the current model.
+     - doc/datasheet.md; `make sensitivity` (doc/sensitivity.md)
+   * - DR35
+     - The division post took the file's last time as the window's end, so
+       a file cut after 70 of 91 cycles scored 0.0000 %.
+     - serious
+     - Every post takes the deck's stop time (--stop, written from the
+       same numbers as the deck) and fails when the file ends more than one
+       step short of it; the start bench checks each state the same way.
+     - tests/test_post.py (the 70-cycle cut fails for division and for a
+       start state); tests/test_decks.py (every post's --stop equals its
+       deck's)
+   * - DR38
+     - A second limiter pair has no DC point that fits: on the first stage's
+       followers its tail is 0.6 to 0.7 V forward biased at 3.0 V, -40 C,
+       and on the first stage's collectors it sees about 1.6 V at 3.6 V.
+     - serious
+     - The second stage is AC-coupled through cap_cmim, with its bases on
+       their own divider 48 mV above vin and its own common-mode bleed.
+     - vce_max, no_saturation and no_saturation_hot rows;
+       reference_tolerance_vbc and reference_tolerance_vce
+   * - DR40
+     - With the second stage /6 would reach about 125 mW, where the budget
+       counted 113 mW before flip-flop 4.
+     - serious
+     - The second stage is paid for by 0.8 mA clock followers, 0.5 mA
+       first-stage followers and a smaller buffer tail. See the README's
+       budgets for the figure against the 113 mW aim.
+     - power row (div24 at tt)
+   * - DR41
+     - The /8 and 60 GHz rows as first planned add about 250 runs and near
+       300 CPU minutes.
+     - serious
+     - A 200 CPU-minute budget for CI, and each new row's CPU time written
+       beside it in signoff/prescaler.toml. The /8 and 60 GHz rows are not
+       built yet and stand in signoff/pending.
+     - .ci/run prints the whole run's CPU time against 200 minutes
