@@ -65,6 +65,8 @@ The worst device of the whole circuit at 3.0 V is in the core in each of these r
 
 The limiter and the bias block draw 10.4 mA at 3.3 V, 27 C (operating point, schematic): 2 + 2 mA of tails, 2 x 0.5 mA and 2 x 1.0 mA of followers, 1.0 and 0.85 mA of bleed, 0.1 mA for the second stage's reference. div24 at tt gives 116.96 mW for the whole prescaler, against the 113 mW aim (doc/failures/power-second-stage.md).
 
+A lighter clock line does not buy this back. Taking 4 fF off each line's wire estimate gave 3.7 mV more clock at the bases and raised the first-cycle VBC at 3.0 V, -40 C, 220 uA from 318.2 to 319.6 mV (stress bench at that setting, slow_cold, extracted core), so the core's coupling caps keep their bottom plates on the clock lines (doc/failures/core-clock-startup-vbc.md).
+
 ## Margins
 
 - Smallest clock 55.3 mV at slow_hot against 50 mV, largest 136.0 mV at fast_hot against 150 mV (clock_swing, extracted core).

@@ -21,6 +21,16 @@ Design runs of the limiter with the extracted core, outside the committed benche
 
 About 2.15 V would hold the clock devices near 290 mV. Stronger output followers cost 2 to 3.3 mW, which the power aim does not have (power-second-stage.md).
 
+We then checked whether a lighter clock line would do the same, by taking capacitance off ckp and ckn in the limiter's and the top's wire estimates (a stand-in for turning the core's coupling caps, whose bottom plates would leave the clock lines). Stress bench, one setting (`signoff sim signoff/prescaler.toml stress --corner slow_cold --at vdd=3.0 --at temp=-40 --at iref=220u`, extracted core):
+
+| clock line load | vbc_max_mv | clock_base_swing_min_mv |
+|---|---|---|
+| as built | 318.2 | 94.06 |
+| 4 fF less per line | 319.6 | 97.73 |
+| 14.8 fF less per line | 322.8 | 108.95 |
+
+A lighter line makes the first cycle worse. The clock at the bases grows by more than the followers' slewing shift shrinks, and the peak VBC follows the clock. Turning the coupling caps was therefore not drawn, and the estimates stay as they were.
+
 ## Status
 
-Unmet: 318.2 mV against 300 mV. Lighter clock lines (the core's coupling caps with their bottom plates on the follower side) would let the followers keep up without more current.
+Unmet: 318.2 mV against 300 mV. Of the changes tried, only more current in the limiter's output followers lowers the first-cycle peak. A lighter clock line raises it along with the clock, so it does not help here.

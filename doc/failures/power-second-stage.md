@@ -24,4 +24,8 @@ The buffer's transfer into 100 ohm is at most 50 ohm whatever the loads, and the
 - A lower bleed knee with a steeper bleed in the second stage saved under 0.2 mW.
 - Coupling the second stage straight from the first stage's collectors, without followers, saves 3.3 mW but loses 1.2 dB at 24 GHz at slow_hot.
 
-Power stays at 116.96 mW at tt, within the 125 mW row and 4 mW over the aim. Further savings need the core's clock load lighter (its coupling caps put 38.5 fF of bottom plate and tree wiring on ckp), so that the limiter's and the core's followers can run at less current.
+Power stays at 116.96 mW at tt, within the 125 mW row and 4 mW over the aim.
+
+- A lighter clock line (the core's coupling caps turned so that their bottom plates leave ckp and ckn) was checked first through the wire estimates. 4 fF less per line gives 3.7 mV more clock at the bases (stress bench at 3.0 V, -40 C, 220 uA, slow_cold, extracted core), near the 4 mV that 0.88 mA output followers lose at slow_hot for a 0.9 mW saving. It also raises reference_tolerance_vbc from 318.2 to 319.6 mV (core-clock-startup-vbc.md), which is already over its row, so the trade was not taken.
+
+The remaining 4 mW have to come from the bleeds (1.85 mA in the two limiter stages at tt) or the buffer's followers, and both set levels that the VBC and VCE rows hold tight (limiter-cm-bleed.md, outbuf-level-shift.md).
