@@ -31,6 +31,8 @@ We then checked whether a lighter clock line would do the same, by taking capaci
 
 A lighter line makes the first cycle worse. The clock at the bases grows by more than the followers' slewing shift shrinks, and the peak VBC follows the clock. Turning the coupling caps was therefore not drawn, and the estimates stay as they were.
 
+Last, the limiter's output followers at 1.5 mA per side with 193 ohm second-stage loads, in the committed benches (`signoff sim signoff/prescaler.toml stress --corner slow_cold`, clock_swing at slow_hot and fast_hot, div24 at tt, extracted core): reference_tolerance_vbc 313.97 mV, no_saturation 285.3 mV (from 277.3), forward VBC at 3.0 V, 125 C on the slow_cold models 298.38 mV, the smallest clock 59.45 mV and the largest 134.63 mV, and 120.17 mW at tt. It gains 4 mV on the row for 3.2 mW and takes margin from the other two VBC figures, so it was not kept.
+
 ## Status
 
-Unmet: 318.2 mV against 300 mV. Of the changes tried, only more current in the limiter's output followers lowers the first-cycle peak. A lighter clock line raises it along with the clock, so it does not help here.
+Unmet: 318.2 mV against 300 mV, listed in signoff/pending. Of the changes tried, only more current in the limiter's output followers lowers the first-cycle peak. A lighter clock line raises it along with the clock, so it does not help here.
