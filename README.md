@@ -5,10 +5,11 @@ This is hard IP for a 24 GHz FMCW radar sensor on IHP SG13G2. It takes the VCO's
 The divider is synchronous and static. Three master-slave ECL flip-flops of npn13G2 form a twisted ring of six current-mode latches, which divides by 6. The first master's track stage is a majority of three equal pairs, D1 = MAJ(Q1, ~Q2, ~Q3), so the unused 010/101 loop falls into the divide-by-6 cycle within one clock and the ring needs no reset. The divider core is drawn by a short gdstk script (doc/layout.md), and every row below is simulated on its extraction. A real-number SystemVerilog model (model/, doc/model.md) takes its parameters from block benches at each corner and predicts the sensitivity curve and the output amplitude. The datasheet is doc/datasheet.md.
 
 ```
- inp/inn --cap_cmim--> LIMITER --ckp/ckn--> [ DIVIDER CORE, drawn                                     ] --divp/divn--> OUTBUF --> outp/outn
-  (50 ohm per side)     4+4 Nx=1 pair,       cap_cmim --> FOLLOWERS --> six LATCHES (twisted ring)              EF1, EF2, DC      100 ohm || 50 fF
-                        rsil loads, EFs      (one pair per flip-flop)   M1* S1 M2 S2 M3 S3                      level shift,
-                                                                        * majority gate in M1                   diff pair
+ inp/inn --cap_cmim--> LIMITER, two stages --ckp/ckn--> [ DIVIDER CORE, drawn                                   ] --divp/divn--> OUTBUF --> outp/outn
+  (50 ohm per side)     4+4 Nx=1 pair, rsil loads,       cap_cmim --> FOLLOWERS --> six LATCHES (twisted ring)              EF1, EF2, DC      100 ohm || 50 fF
+                        0.5 mA EFs, cap_cmim,            (one pair per flip-flop,   M1* S1 M2 S2 M3 S3                      level shift,
+                        2+2 Nx=1 pair, rppd loads,        flip-flop 1's at 1.25 mA, * majority gate in M1                   diff pair
+                        1.0 mA EFs                        the others at 0.8 mA)
  iref --> BIAS: beta-helper mirror gives vbt (every tail), dividers with Vbe diodes give vfb (followers) and vin (limiter bases)
 ```
 
@@ -114,8 +115,7 @@ The IP has no synthesised logic: no reset, mode pin or register. Its only logic 
 
 These are budgets of the plan rather than rows of the specification. Each figure names its bench or run, all with the extracted core.
 
-- The limiter gives 6.4 dB at 24 GHz at slow_hot and 17.3 GHz of -3 dB bandwidth (`signoff sim signoff/prescaler.toml limiter_gain --corner slow_hot -j 1`, with the extracted core as its load), against 12 dB and 35 GHz.
-- The clock at the core's clock-pair bases with 40 mV in is 30 mV per side at slow_hot (`signoff sim signoff/prescaler.toml limiter_swing --corner slow_hot -j 1`, extracted core), against a 50 mV budget. This is what div24_40mv_mismatch misses on (doc/failures/core-mismatch-window.md).
-- Supply power at tt is 111.2 mW (power row, CI run) against the 105 mW we aimed at, within the 125 mW row. The core runs 1.8 mA latches and 1.2 mA followers for its wiring.
-- The ring free-runs at 5.55 GHz at fast_hot (core_free_running in the CI run), 0.05 GHz above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
-- The core's wiring margin: with the extraction's wiring scaled by 1.5, div30_100mv fails at slow_hot (doc/wireload.md), and two faster sizings were no better (doc/failures/core-wiring-margin.md).
+- Supply power at tt is @POWER@ mW (power row, CI run, extracted core) against the plan's 113 mW, which would leave room for a fourth flip-flop under the 125 mW row. The second limiter stage cost more than the clock followers, the first stage's followers and the buffer's tail gave back (doc/failures/power-second-stage.md).
+- The limiter's -3 dB bandwidth is 19.3 GHz at slow_hot against 35 GHz (`signoff sim signoff/prescaler.toml limiter_gain --corner slow_hot -j 1`, extracted core as its load). Its gain to ckp at 24 GHz there is 15.0 dB against 12 dB, and the clock rows at the core's bases are met (doc/blocks/limiter.md).
+- The ring free-runs at @FREE@ GHz at fast_hot (core_free_running in the CI run), above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
+- The core's wiring margin: with the extraction's wiring doubled, div24_40mv, div30_100mv, start_8_states, start_core_settle and core_free_running fail at the slow corners (`make wireload K=2`, doc/wireload.md), and two faster sizings were no better (doc/failures/core-wiring-margin.md).

@@ -12,10 +12,11 @@ Every figure below is tagged with its view and names the run that made it:
 ## Block diagram
 
 ```
- inp/inn --cap_cmim--> LIMITER --ckp/ckn--> [ DIVIDER CORE, drawn                                     ] --divp/divn--> OUTBUF --> outp/outn
-  (50 ohm per side)     4+4 Nx=1 pair,       cap_cmim --> FOLLOWERS --> six LATCHES (twisted ring)              EF1, EF2, DC      100 ohm || 50 fF
-                        rsil loads, EFs      (one pair per flip-flop)   M1* S1 M2 S2 M3 S3                      level shift,
-                                                                        * majority gate in M1                   diff pair
+ inp/inn --cap_cmim--> LIMITER, two stages --ckp/ckn--> [ DIVIDER CORE, drawn                                   ] --divp/divn--> OUTBUF --> outp/outn
+  (50 ohm per side)     4+4 Nx=1 pair, rsil loads,       cap_cmim --> FOLLOWERS --> six LATCHES (twisted ring)              EF1, EF2, DC      100 ohm || 50 fF
+                        0.5 mA EFs, cap_cmim,            (one pair per flip-flop,   M1* S1 M2 S2 M3 S3                      level shift,
+                        2+2 Nx=1 pair, rppd loads,        flip-flop 1's at 1.25 mA, * majority gate in M1                   diff pair
+                        1.0 mA EFs                        the others at 0.8 mA)
  iref --> BIAS: beta-helper mirror gives vbt (every tail), dividers with Vbe diodes give vfb (followers) and vin (limiter bases)
 ```
 

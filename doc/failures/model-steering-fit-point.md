@@ -16,3 +16,7 @@ All on the model bench or the model_curve bench with the drawn core's extraction
 ## Fix
 
 core_edge runs at 16 GHz with 100 mV per side, whose edges are clean at every corner (16.8 to 26.3 ps). The factor is 1.73 to 2.36 over the corners, and at tt the model is 0.45 dB from the transistors at 24 GHz and 2.62 dB at 30 GHz (model bench, tt, extracted core). The bench stops if core_edge's clock is within 5 % of a compared frequency.
+
+## With the two-stage limiter
+
+The second limiter stage doubles the clock at the core, and the transistors' minimum input falls to 2.239 mV at 24 GHz and 0.740 mV at 30 GHz (`make sensitivity`, model bench at tt, extracted core). Fitted the same way (factor 1.928 at tt), the model gives 2.065 mV (0.70 dB) and 0.459 mV (4.16 dB), so model_agreement_30 misses its 3 dB and stands in signoff/pending. The attempts above were made on the one-stage limiter; none was repeated on the two-stage one.
