@@ -16,210 +16,222 @@ The stress bench runs every row it carries at the row's own settings.
 ## limiter
 
 - `signoff sim build/crossings/prescaler.toml limiter_gain --corner slow_3v6_cold -j 1 --out build/crossings/runs/limiter_gain_slow_3v6_cold --at vdd=3.6`
-  - limiter_gain slow_3v6_cold vdd=3.6: gain_1g_db=10.887, gain_24g_db=8.6126, gain_pins_24g_db=9.4228, gain_core_24g_db=6.8178, bw_3db_hz=2.7424e+10, peak_gain_db=10.887, bw_3db_ghz=27.424
+  - limiter_gain slow_3v6_cold vdd=3.6: gain_1g_db=22.991, gain_24g_db=20.024, gain_pins_24g_db=20.792, gain_core_24g_db=18.249, gain_core_1g_db=21.925, bw_3db_hz=2.4052e+10, peak_gain_db=23, bw_3db_ghz=24.052
 - `signoff sim build/crossings/prescaler.toml limiter_gain --corner fast_3v0_hot -j 1 --out build/crossings/runs/limiter_gain_fast_3v0_hot --at vdd=3.0`
-  - limiter_gain fast_3v0_hot vdd=3.0: gain_1g_db=10.386, gain_24g_db=7.654, gain_pins_24g_db=8.3619, gain_core_24g_db=5.9523, bw_3db_hz=2.5125e+10, peak_gain_db=10.386, bw_3db_ghz=25.125
+  - limiter_gain fast_3v0_hot vdd=3.0: gain_1g_db=19.533, gain_24g_db=17.128, gain_pins_24g_db=17.771, gain_core_24g_db=15.466, gain_core_1g_db=17.974, bw_3db_hz=2.5616e+10, peak_gain_db=19.537, bw_3db_ghz=25.616
 - `signoff sim build/crossings/prescaler.toml limiter_gain --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/limiter_gain_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - limiter_gain hbt_wcs_rc_bcs_cold vdd=3.0: gain_1g_db=8.0207, gain_24g_db=6.1916, gain_pins_24g_db=7.0797, gain_core_24g_db=4.2516, bw_3db_hz=3.0416e+10, peak_gain_db=8.0206, bw_3db_ghz=30.416
-  - limiter_gain hbt_wcs_rc_bcs_cold vdd=3.6: gain_1g_db=8.1135, gain_24g_db=6.4443, gain_pins_24g_db=7.3246, gain_core_24g_db=4.651, bw_3db_hz=3.1864e+10, peak_gain_db=8.1136, bw_3db_ghz=31.864
+  - limiter_gain hbt_wcs_rc_bcs_cold vdd=3.0: gain_1g_db=17.727, gain_24g_db=14.807, gain_pins_24g_db=15.605, gain_core_24g_db=12.884, gain_core_1g_db=16.089, bw_3db_hz=2.4214e+10, peak_gain_db=17.73, bw_3db_ghz=24.214
+  - limiter_gain hbt_wcs_rc_bcs_cold vdd=3.6: gain_1g_db=17.895, gain_24g_db=15.08, gain_pins_24g_db=15.872, gain_core_24g_db=13.299, gain_core_1g_db=16.277, bw_3db_hz=2.4545e+10, peak_gain_db=17.901, bw_3db_ghz=24.546
 - `signoff sim build/crossings/prescaler.toml limiter_gain --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/limiter_gain_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - limiter_gain hbt_wcs_rc_bcs_hot vdd=3.0: gain_1g_db=9.2781, gain_24g_db=5.4642, gain_pins_24g_db=6.5012, gain_core_24g_db=2.8238, bw_3db_hz=2.1362e+10, peak_gain_db=9.2781, bw_3db_ghz=21.362
-  - limiter_gain hbt_wcs_rc_bcs_hot vdd=3.6: gain_1g_db=9.4311, gain_24g_db=6.0615, gain_pins_24g_db=7.0881, gain_core_24g_db=3.6954, bw_3db_hz=2.2679e+10, peak_gain_db=9.4311, bw_3db_ghz=22.679
+  - limiter_gain hbt_wcs_rc_bcs_hot vdd=3.0: gain_1g_db=16.632, gain_24g_db=11.595, gain_pins_24g_db=12.538, gain_core_24g_db=9.0095, gain_core_1g_db=14.9, bw_3db_hz=1.9976e+10, peak_gain_db=16.64, bw_3db_ghz=19.976
+  - limiter_gain hbt_wcs_rc_bcs_hot vdd=3.6: gain_1g_db=16.893, gain_24g_db=12.416, gain_pins_24g_db=13.348, gain_core_24g_db=10.093, gain_core_1g_db=15.194, bw_3db_hz=2.0711e+10, peak_gain_db=16.909, bw_3db_ghz=20.711
 - `signoff sim build/crossings/prescaler.toml limiter_gain --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/limiter_gain_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - limiter_gain hbt_bcs_rc_wcs_cold vdd=3.0: gain_1g_db=12.336, gain_24g_db=10.643, gain_pins_24g_db=11.114, gain_core_24g_db=9.4744, bw_3db_hz=3.1563e+10, peak_gain_db=12.336, bw_3db_ghz=31.563
-  - limiter_gain hbt_bcs_rc_wcs_cold vdd=3.6: gain_1g_db=12.438, gain_24g_db=10.92, gain_pins_24g_db=11.384, gain_core_24g_db=9.8742, bw_3db_hz=3.3374e+10, peak_gain_db=12.438, bw_3db_ghz=33.374
+  - limiter_gain hbt_bcs_rc_wcs_cold vdd=3.0: gain_1g_db=27.041, gain_24g_db=27.381, gain_pins_24g_db=27.884, gain_core_24g_db=26.231, gain_core_1g_db=26.073, bw_3db_hz=3.0594e+10, peak_gain_db=27.784, bw_3db_ghz=30.595
+  - limiter_gain hbt_bcs_rc_wcs_cold vdd=3.6: gain_1g_db=27.231, gain_24g_db=26.793, gain_pins_24g_db=27.291, gain_core_24g_db=25.761, gain_core_1g_db=26.282, bw_3db_hz=3.1315e+10, peak_gain_db=27.412, bw_3db_ghz=31.314
 - `signoff sim build/crossings/prescaler.toml limiter_gain --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/limiter_gain_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - limiter_gain hbt_bcs_rc_wcs_hot vdd=3.0: gain_1g_db=13.229, gain_24g_db=9.0357, gain_pins_24g_db=9.585, gain_core_24g_db=7.1888, bw_3db_hz=2.0255e+10, peak_gain_db=13.229, bw_3db_ghz=20.255
-  - limiter_gain hbt_bcs_rc_wcs_hot vdd=3.6: gain_1g_db=13.407, gain_24g_db=9.753, gain_pins_24g_db=10.285, gain_core_24g_db=8.161, bw_3db_hz=2.171e+10, peak_gain_db=13.407, bw_3db_ghz=21.71
+  - limiter_gain hbt_bcs_rc_wcs_hot vdd=3.0: gain_1g_db=24.809, gain_24g_db=22.66, gain_pins_24g_db=23.206, gain_core_24g_db=20.868, gain_core_1g_db=23.765, bw_3db_hz=2.4562e+10, peak_gain_db=25.264, bw_3db_ghz=24.562
+  - limiter_gain hbt_bcs_rc_wcs_hot vdd=3.6: gain_1g_db=25.115, gain_24g_db=23.082, gain_pins_24g_db=23.616, gain_core_24g_db=21.532, gain_core_1g_db=24.102, bw_3db_hz=2.562e+10, peak_gain_db=25.194, bw_3db_ghz=25.62
 - `signoff sim build/crossings/prescaler.toml limiter_swing --corner slow_3v6_cold -j 1 --out build/crossings/runs/limiter_swing_slow_3v6_cold --at vdd=3.6`
-  - limiter_swing slow_3v6_cold vdd=3.6: ckp_hi=1.8269..1.8953, ckp_lo=1.6818..1.7238, ckn_hi=1.8275..1.8958, ckn_lo=1.6812..1.7236, k1p_hi=2.4672..2.5168, k1p_lo=2.3347..2.3804, pins_pp=0.073045..1.3247, swing_40mv_mv=51.761, core_40mv_mv=43.37, pins_40mv_mv=36.523, swing_100mv_mv=97.318, core_100mv_mv=82.892, pins_100mv_mv=92.247, swing_700mv_mv=104.84, core_700mv_mv=91.031, pins_700mv_mv=662.36, vce_max_v=1.4409, vbc_max_mv=138.7
+  - limiter_swing slow_3v6_cold vdd=3.6: ckp_hi=1.7933..1.8331, ckp_lo=1.5476..1.5521, ckn_hi=1.7953..1.8352, ckn_lo=1.5472..1.5519, k1p_hi=2.5349..2.5594, k1p_lo=2.3149..2.3247, pins_pp=0.073401..1.3267, swing_40mv_mv=122.7, core_40mv_mv=105.07, pins_40mv_mv=36.7, swing_100mv_mv=137.52, core_100mv_mv=118.4, pins_100mv_mv=92.672, swing_700mv_mv=141.07, core_700mv_mv=121.62, pins_700mv_mv=663.36, vce_max_v=1.4456, vbc_max_mv=65.702
 - `signoff sim build/crossings/prescaler.toml limiter_swing --corner fast_3v0_hot -j 1 --out build/crossings/runs/limiter_swing_fast_3v0_hot --at vdd=3.0`
-  - limiter_swing fast_3v0_hot vdd=3.0: ckp_hi=1.4677..1.5714, ckp_lo=1.3344..1.3744, ckn_hi=1.4682..1.572, ckn_lo=1.3338..1.374, k1p_hi=1.9404..2.0071, k1p_lo=1.812..1.8626, pins_pp=0.073883..1.3398, swing_40mv_mv=46.873, core_40mv_mv=38.911, pins_40mv_mv=36.941, swing_100mv_mv=94.621, core_100mv_mv=80.457, pins_100mv_mv=93.137, swing_700mv_mv=112.95, core_700mv_mv=97.564, pins_700mv_mv=669.91, vce_max_v=1.1815, vbc_max_mv=286.58
+  - limiter_swing fast_3v0_hot vdd=3.0: ckp_hi=1.5082..1.5705, ckp_lo=1.2888..1.2996, ckn_hi=1.5096..1.5721, ckn_lo=1.2886..1.2992, k1p_hi=1.9942..2.0328, k1p_lo=1.7891..1.8143, pins_pp=0.074419..1.3439, swing_40mv_mv=104.75, core_40mv_mv=89.984, pins_40mv_mv=37.21, swing_100mv_mv=132.7, core_100mv_mv=115.87, pins_100mv_mv=93.772, swing_700mv_mv=139.13, core_700mv_mv=121.83, pins_700mv_mv=671.98, vce_max_v=1.2394, vbc_max_mv=127.89
 - `signoff sim build/crossings/prescaler.toml limiter_swing --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/limiter_swing_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - limiter_swing hbt_wcs_rc_bcs_cold vdd=3.0: ckp_hi=1.4812..1.5345, ckp_lo=1.356..1.403, ckn_hi=1.4816..1.5348, ckn_lo=1.3552..1.4028, k1p_hi=1.9809..2.0212, k1p_lo=1.8693..1.9172, pins_pp=0.072453..1.3275, swing_40mv_mv=39.218, core_40mv_mv=31.843, pins_40mv_mv=36.226, swing_100mv_mv=74.764, core_100mv_mv=62.4, pins_100mv_mv=91.832, swing_700mv_mv=89.518, core_700mv_mv=75.947, pins_700mv_mv=663.75, vce_max_v=1.3728, vbc_max_mv=128.11
-  - limiter_swing hbt_wcs_rc_bcs_cold vdd=3.6: ckp_hi=1.8741..1.9288, ckp_lo=1.7234..1.7934, ckn_hi=1.8745..1.9289, ckn_lo=1.7226..1.7932, k1p_hi=2.4425..2.4885, k1p_lo=2.3132..2.3756, pins_pp=0.072514..1.3278, swing_40mv_mv=40.475, core_40mv_mv=33.446, pins_40mv_mv=36.257, swing_100mv_mv=78.229, core_100mv_mv=66.305, pins_100mv_mv=91.889, swing_700mv_mv=102.93, core_700mv_mv=87.609, pins_700mv_mv=663.88, vce_max_v=1.4696, vbc_max_mv=26.548
+  - limiter_swing hbt_wcs_rc_bcs_cold vdd=3.0: ckp_hi=1.4196..1.4728, ckp_lo=1.2237..1.2426, ckn_hi=1.421..1.4744, ckn_lo=1.2234..1.2423, k1p_hi=2.0256..2.0623, k1p_lo=1.8518..1.8774, pins_pp=0.073183..1.3302, swing_40mv_mv=88.91, core_40mv_mv=74.111, pins_40mv_mv=36.591, swing_100mv_mv=118.89, core_100mv_mv=100.5, pins_100mv_mv=92.629, swing_700mv_mv=123.54, core_700mv_mv=105.21, pins_700mv_mv=665.09, vce_max_v=1.3842, vbc_max_mv=145.05
+  - limiter_swing hbt_wcs_rc_bcs_cold vdd=3.6: ckp_hi=1.8391..1.8954, ckp_lo=1.6211..1.6516, ckn_hi=1.8404..1.8969, ckn_lo=1.6207..1.6512, k1p_hi=2.4917..2.537, k1p_lo=2.3028..2.3324, pins_pp=0.073226..1.3303, swing_40mv_mv=94.184, core_40mv_mv=79.671, pins_40mv_mv=36.613, swing_100mv_mv=130.87, core_100mv_mv=112.17, pins_100mv_mv=92.67, swing_700mv_mv=134.83, core_700mv_mv=117.09, pins_700mv_mv=665.15, vce_max_v=1.4749, vbc_max_mv=188.3
 - `signoff sim build/crossings/prescaler.toml limiter_swing --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/limiter_swing_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - limiter_swing hbt_wcs_rc_bcs_hot vdd=3.0: ckp_hi=1.46..1.5713, ckp_lo=1.3519..1.3871, ckn_hi=1.4606..1.572, ckn_lo=1.3509..1.3863, k1p_hi=1.8967..1.9677, k1p_lo=1.8009..1.842, pins_pp=0.071125..1.3166, swing_40mv_mv=36.794, core_40mv_mv=27.374, pins_40mv_mv=35.563, swing_100mv_mv=78.733, core_100mv_mv=59.408, pins_100mv_mv=89.669, swing_700mv_mv=107, core_700mv_mv=83.407, pins_700mv_mv=658.3, vce_max_v=1.2414, vbc_max_mv=248.49
-  - limiter_swing hbt_wcs_rc_bcs_hot vdd=3.6: ckp_hi=1.8495..1.9654, ckp_lo=1.7147..1.771, ckn_hi=1.85..1.966, ckn_lo=1.7131..1.7704, k1p_hi=2.2833..2.367, k1p_lo=2.1643..2.2232, pins_pp=0.071208..1.3179, swing_40mv_mv=39.515, core_40mv_mv=30.092, pins_40mv_mv=35.604, swing_100mv_mv=86.35, core_100mv_mv=67.454, pins_100mv_mv=89.766, swing_700mv_mv=125.91, core_700mv_mv=101.35, pins_700mv_mv=658.96, vce_max_v=1.3693, vbc_max_mv=155.66
+  - limiter_swing hbt_wcs_rc_bcs_hot vdd=3.0: ckp_hi=1.4565..1.5364, ckp_lo=1.2984..1.3235, ckn_hi=1.4579..1.5382, ckn_lo=1.298..1.3228, k1p_hi=1.922..1.9743, k1p_lo=1.7879..1.8213, pins_pp=0.0719..1.3233, swing_40mv_mv=67.007, core_40mv_mv=50.309, pins_40mv_mv=35.95, swing_100mv_mv=106.42, core_100mv_mv=82.171, pins_100mv_mv=90.63, swing_700mv_mv=119.55, core_700mv_mv=93.222, pins_700mv_mv=661.64, vce_max_v=1.2977, vbc_max_mv=107.2
+  - limiter_swing hbt_wcs_rc_bcs_hot vdd=3.6: ckp_hi=1.8893..1.9751, ckp_lo=1.7..1.7413, ckn_hi=1.8906..1.9769, ckn_lo=1.6989..1.7406, k1p_hi=2.3148..2.3797, k1p_lo=2.1567..2.1989, pins_pp=0.071985..1.3241, swing_40mv_mv=74.5, core_40mv_mv=57.922, pins_40mv_mv=35.993, swing_100mv_mv=121.27, core_100mv_mv=96.769, pins_100mv_mv=90.727, swing_700mv_mv=138.27, core_700mv_mv=111.47, pins_700mv_mv=662.04, vce_max_v=1.4079, vbc_max_mv=168.16
 - `signoff sim build/crossings/prescaler.toml limiter_swing --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/limiter_swing_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - limiter_swing hbt_bcs_rc_wcs_cold vdd=3.0: ckp_hi=1.4496..1.5015, ckp_lo=1.2958..1.3248, ckn_hi=1.4503..1.5018, ckn_lo=1.296..1.3247, k1p_hi=2.0412..2.0733, k1p_lo=1.8948..1.9295, pins_pp=0.075912..1.3423, swing_40mv_mv=62.589, core_40mv_mv=55.873, pins_40mv_mv=37.956, swing_100mv_mv=98.664, core_100mv_mv=89.237, pins_100mv_mv=95.426, swing_700mv_mv=91.636, core_700mv_mv=83.52, pins_700mv_mv=671.15, vce_max_v=1.3137, vbc_max_mv=235.55
-  - limiter_swing hbt_bcs_rc_wcs_cold vdd=3.6: ckp_hi=1.833..1.8882, ckp_lo=1.6623..1.7025, ckn_hi=1.8338..1.8883, ckn_lo=1.6625..1.7024, k1p_hi=2.5118..2.5482, k1p_lo=2.3453..2.3935, pins_pp=0.07598..1.3424, swing_40mv_mv=65.484, core_40mv_mv=59.151, pins_40mv_mv=37.99, swing_100mv_mv=107.89, core_100mv_mv=98.287, pins_100mv_mv=95.48, swing_700mv_mv=108.32, core_700mv_mv=99.275, pins_700mv_mv=671.21, vce_max_v=1.3996, vbc_max_mv=152.28
+  - limiter_swing hbt_bcs_rc_wcs_cold vdd=3.0: ckp_hi=1.412..1.4325, ckp_lo=1.1548..1.1689, ckn_hi=1.414..1.4343, ckn_lo=1.1558..1.1699, k1p_hi=2.114..2.1241, k1p_lo=1.8731..1.8767, pins_pp=0.075687..1.3424, swing_40mv_mv=128.84, core_40mv_mv=120.45, pins_40mv_mv=37.844, swing_100mv_mv=129.98, core_100mv_mv=121.63, pins_100mv_mv=95.254, swing_700mv_mv=131.98, core_700mv_mv=123.73, pins_700mv_mv=671.2, vce_max_v=1.3218, vbc_max_mv=192.47
+  - limiter_swing hbt_bcs_rc_wcs_cold vdd=3.6: ckp_hi=1.8329..1.8556, ckp_lo=1.533..1.5431, ckn_hi=1.835..1.8575, ckn_lo=1.5344..1.5445, k1p_hi=2.5921..2.6037, k1p_lo=2.3108..2.3136, pins_pp=0.075714..1.3424, swing_40mv_mv=150.11, core_40mv_mv=139.38, pins_40mv_mv=37.857, swing_100mv_mv=153.98, core_100mv_mv=142.9, pins_100mv_mv=95.26, swing_700mv_mv=156.37, core_700mv_mv=145.09, pins_700mv_mv=671.21, vce_max_v=1.4024, vbc_max_mv=85.71
 - `signoff sim build/crossings/prescaler.toml limiter_swing --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/limiter_swing_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - limiter_swing hbt_bcs_rc_wcs_hot vdd=3.0: ckp_hi=1.383..1.5175, ckp_lo=1.2523..1.2942, ckn_hi=1.3839..1.5188, ckn_lo=1.2511..1.2926, k1p_hi=1.9494..2.0316, k1p_lo=1.8278..1.8606, pins_pp=0.075188..1.3372, swing_40mv_mv=53.627, core_40mv_mv=44.419, pins_40mv_mv=37.594, swing_100mv_mv=100.01, core_100mv_mv=84.785, pins_100mv_mv=94.481, swing_700mv_mv=112.36, core_700mv_mv=98.371, pins_700mv_mv=668.62, vce_max_v=1.1364, vbc_max_mv=436.46
-  - limiter_swing hbt_bcs_rc_wcs_hot vdd=3.6: ckp_hi=1.7621..1.898, ckp_lo=1.604..1.6444, ckn_hi=1.7629..1.8993, ckn_lo=1.6031..1.644, k1p_hi=2.3452..2.4335, k1p_lo=2.1999..2.2444, pins_pp=0.075337..1.3394, swing_40mv_mv=59.132, core_40mv_mv=50.397, pins_40mv_mv=37.668, swing_100mv_mv=114.78, core_100mv_mv=99.444, pins_100mv_mv=94.647, swing_700mv_mv=132.12, core_700mv_mv=116.79, pins_700mv_mv=669.69, vce_max_v=1.3045, vbc_max_mv=358.87
+  - limiter_swing hbt_bcs_rc_wcs_hot vdd=3.0: ckp_hi=1.4384..1.4764, ckp_lo=1.2048..1.2233, ckn_hi=1.4403..1.4785, ckn_lo=1.2046..1.2236, k1p_hi=2.0197..2.0402, k1p_lo=1.8156..1.8174, pins_pp=0.075232..1.3412, swing_40mv_mv=117.33, core_40mv_mv=101.72, pins_40mv_mv=37.616, swing_100mv_mv=125.25, core_100mv_mv=109.51, pins_100mv_mv=94.54, swing_700mv_mv=127.02, core_700mv_mv=111.39, pins_700mv_mv=670.62, vce_max_v=1.2588, vbc_max_mv=294.77
+  - limiter_swing hbt_bcs_rc_wcs_hot vdd=3.6: ckp_hi=1.8745..1.917, ckp_lo=1.5979..1.6124, ckn_hi=1.8767..1.9192, ckn_lo=1.5977..1.6125, k1p_hi=2.4263..2.4506, k1p_lo=2.1757..2.1816, pins_pp=0.075339..1.3421, swing_40mv_mv=138.88, core_40mv_mv=122.34, pins_40mv_mv=37.669, swing_100mv_mv=150.69, core_100mv_mv=133.63, pins_100mv_mv=94.663, swing_700mv_mv=152.82, core_700mv_mv=135.92, pins_700mv_mv=671.03, vce_max_v=1.3089, vbc_max_mv=186.41
 
 ## latch
 
 - `signoff sim build/crossings/prescaler.toml latch_delay --corner slow_3v6_cold -j 1 --out build/crossings/runs/latch_delay_slow_3v6_cold --at vdd=3.6`
-  - latch_delay slow_3v6_cold vdd=3.6: in_fall=3.6957e-10, out_fall=3.73e-10, in_rise=5.1897e-10, out_rise=5.2177e-10, swing=0.41509, delay_fall_ps=3.4303, delay_rise_ps=2.8005, delay_ps=3.4303, swing_mv=207.54
+  - latch_delay slow_3v6_cold vdd=3.6: in_fall=3.6957e-10, out_fall=3.73e-10, in_rise=5.1897e-10, out_rise=5.2177e-10, swing=0.41532, delay_fall_ps=3.4304, delay_rise_ps=2.8005, delay_ps=3.4304, swing_mv=207.66
 - `signoff sim build/crossings/prescaler.toml latch_delay --corner fast_3v0_hot -j 1 --out build/crossings/runs/latch_delay_fast_3v0_hot --at vdd=3.0`
-  - latch_delay fast_3v0_hot vdd=3.0: in_fall=3.689e-10, out_fall=3.7164e-10, in_rise=5.1836e-10, out_rise=5.2053e-10, swing=0.34007, delay_fall_ps=2.7388, delay_rise_ps=2.1706, delay_ps=2.7388, swing_mv=170.04
+  - latch_delay fast_3v0_hot vdd=3.0: in_fall=3.689e-10, out_fall=3.7164e-10, in_rise=5.1836e-10, out_rise=5.2054e-10, swing=0.34032, delay_fall_ps=2.7386, delay_rise_ps=2.1707, delay_ps=2.7386, swing_mv=170.16
 - `signoff sim build/crossings/prescaler.toml latch_delay --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/latch_delay_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - latch_delay hbt_wcs_rc_bcs_cold vdd=3.0: in_fall=3.6924e-10, out_fall=3.7245e-10, in_rise=5.1863e-10, out_rise=5.2117e-10, swing=0.31832, delay_fall_ps=3.2115, delay_rise_ps=2.532, delay_ps=3.2115, swing_mv=159.16
-  - latch_delay hbt_wcs_rc_bcs_cold vdd=3.6: in_fall=3.6924e-10, out_fall=3.7244e-10, in_rise=5.1863e-10, out_rise=5.2116e-10, swing=0.32226, delay_fall_ps=3.2053, delay_rise_ps=2.5243, delay_ps=3.2053, swing_mv=161.13
+  - latch_delay hbt_wcs_rc_bcs_cold vdd=3.0: in_fall=3.6924e-10, out_fall=3.7245e-10, in_rise=5.1864e-10, out_rise=5.2117e-10, swing=0.31853, delay_fall_ps=3.2116, delay_rise_ps=2.5319, delay_ps=3.2116, swing_mv=159.27
+  - latch_delay hbt_wcs_rc_bcs_cold vdd=3.6: in_fall=3.6924e-10, out_fall=3.7244e-10, in_rise=5.1863e-10, out_rise=5.2116e-10, swing=0.32251, delay_fall_ps=3.2054, delay_rise_ps=2.5243, delay_ps=3.2054, swing_mv=161.25
 - `signoff sim build/crossings/prescaler.toml latch_delay --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/latch_delay_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - latch_delay hbt_wcs_rc_bcs_hot vdd=3.0: in_fall=3.698e-10, out_fall=3.7348e-10, in_rise=5.1926e-10, out_rise=5.2222e-10, swing=0.29849, delay_fall_ps=3.6831, delay_rise_ps=2.9642, delay_ps=3.6831, swing_mv=149.24
-  - latch_delay hbt_wcs_rc_bcs_hot vdd=3.6: in_fall=3.698e-10, out_fall=3.7347e-10, in_rise=5.1926e-10, out_rise=5.2221e-10, swing=0.30188, delay_fall_ps=3.6758, delay_rise_ps=2.9548, delay_ps=3.6758, swing_mv=150.94
+  - latch_delay hbt_wcs_rc_bcs_hot vdd=3.0: in_fall=3.698e-10, out_fall=3.7348e-10, in_rise=5.1926e-10, out_rise=5.2222e-10, swing=0.29878, delay_fall_ps=3.6835, delay_rise_ps=2.9644, delay_ps=3.6835, swing_mv=149.39
+  - latch_delay hbt_wcs_rc_bcs_hot vdd=3.6: in_fall=3.698e-10, out_fall=3.7348e-10, in_rise=5.1926e-10, out_rise=5.2221e-10, swing=0.30222, delay_fall_ps=3.6763, delay_rise_ps=2.9553, delay_ps=3.6763, swing_mv=151.11
 - `signoff sim build/crossings/prescaler.toml latch_delay --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/latch_delay_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - latch_delay hbt_bcs_rc_wcs_cold vdd=3.0: in_fall=3.6875e-10, out_fall=3.7131e-10, in_rise=5.1816e-10, out_rise=5.2024e-10, swing=0.43005, delay_fall_ps=2.5519, delay_rise_ps=2.0787, delay_ps=2.5519, swing_mv=215.03
-  - latch_delay hbt_bcs_rc_wcs_cold vdd=3.6: in_fall=3.6876e-10, out_fall=3.713e-10, in_rise=5.1816e-10, out_rise=5.2024e-10, swing=0.43461, delay_fall_ps=2.5447, delay_rise_ps=2.0745, delay_ps=2.5447, swing_mv=217.31
+  - latch_delay hbt_bcs_rc_wcs_cold vdd=3.0: in_fall=3.6875e-10, out_fall=3.7131e-10, in_rise=5.1816e-10, out_rise=5.2024e-10, swing=0.4302, delay_fall_ps=2.5519, delay_rise_ps=2.0788, delay_ps=2.5519, swing_mv=215.1
+  - latch_delay hbt_bcs_rc_wcs_cold vdd=3.6: in_fall=3.6876e-10, out_fall=3.713e-10, in_rise=5.1816e-10, out_rise=5.2024e-10, swing=0.43478, delay_fall_ps=2.5447, delay_rise_ps=2.0745, delay_ps=2.5447, swing_mv=217.39
 - `signoff sim build/crossings/prescaler.toml latch_delay --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/latch_delay_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - latch_delay hbt_bcs_rc_wcs_hot vdd=3.0: in_fall=3.6924e-10, out_fall=3.7219e-10, in_rise=5.1874e-10, out_rise=5.2117e-10, swing=0.4544, delay_fall_ps=2.9475, delay_rise_ps=2.4349, delay_ps=2.9475, swing_mv=227.2
-  - latch_delay hbt_bcs_rc_wcs_hot vdd=3.6: in_fall=3.6925e-10, out_fall=3.7219e-10, in_rise=5.1874e-10, out_rise=5.2117e-10, swing=0.45879, delay_fall_ps=2.9412, delay_rise_ps=2.4283, delay_ps=2.9412, swing_mv=229.4
+  - latch_delay hbt_bcs_rc_wcs_hot vdd=3.0: in_fall=3.6925e-10, out_fall=3.7219e-10, in_rise=5.1874e-10, out_rise=5.2117e-10, swing=0.45464, delay_fall_ps=2.9475, delay_rise_ps=2.4347, delay_ps=2.9475, swing_mv=227.32
+  - latch_delay hbt_bcs_rc_wcs_hot vdd=3.6: in_fall=3.6925e-10, out_fall=3.7219e-10, in_rise=5.1874e-10, out_rise=5.2117e-10, swing=0.45905, delay_fall_ps=2.9413, delay_rise_ps=2.4285, delay_ps=2.9413, swing_mv=229.53
 
 ## latch_fix
 
 - `signoff sim build/crossings/prescaler.toml latch_margin --corner slow_3v6_cold -j 1 --out build/crossings/runs/latch_margin_slow_3v6_cold --at vdd=3.6`
-  - latch_margin slow_3v6_cold vdd=3.6: v0=-0.22827, v1=-0.07612, v2=-0.076119, v3=0.076037, v4=-0.076117, v5=0.076039, v6=0.076042, v7=0.2282, margin_mv=76.037, full_swing_mv=228.27, margin_share=0.3331
+  - latch_margin slow_3v6_cold vdd=3.6: v0=-0.2284, v1=-0.076161, v2=-0.07616, v3=0.076078, v4=-0.076158, v5=0.07608, v6=0.076082, v7=0.22832, margin_mv=76.078, full_swing_mv=228.4, margin_share=0.33309
 - `signoff sim build/crossings/prescaler.toml latch_margin --corner fast_3v0_hot -j 1 --out build/crossings/runs/latch_margin_fast_3v0_hot --at vdd=3.0`
-  - latch_margin fast_3v0_hot vdd=3.0: v0=-0.19653, v1=-0.065766, v2=-0.065764, v3=0.064985, v4=-0.065756, v5=0.064998, v6=0.065008, v7=0.19582, margin_mv=64.985, full_swing_mv=196.53, margin_share=0.33066
+  - latch_margin fast_3v0_hot vdd=3.0: v0=-0.19665, v1=-0.065805, v2=-0.065803, v3=0.065024, v4=-0.065795, v5=0.065037, v6=0.065046, v7=0.19593, margin_mv=65.024, full_swing_mv=196.65, margin_share=0.33066
 - `signoff sim build/crossings/prescaler.toml latch_margin --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/latch_margin_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - latch_margin hbt_wcs_rc_bcs_cold vdd=3.0: v0=-0.17907, v1=-0.059777, v2=-0.059776, v3=0.05972, v4=-0.059775, v5=0.059721, v6=0.059723, v7=0.17922, margin_mv=59.719, full_swing_mv=179.22, margin_share=0.33322
-  - latch_margin hbt_wcs_rc_bcs_cold vdd=3.6: v0=-0.181, v1=-0.060454, v2=-0.060453, v3=0.060394, v4=-0.060452, v5=0.060396, v6=0.060398, v7=0.18125, margin_mv=60.394, full_swing_mv=181.25, margin_share=0.33321
+  - latch_margin hbt_wcs_rc_bcs_cold vdd=3.0: v0=-0.17918, v1=-0.059812, v2=-0.059812, v3=0.059755, v4=-0.05981, v5=0.059756, v6=0.059758, v7=0.17933, margin_mv=59.755, full_swing_mv=179.33, margin_share=0.33322
+  - latch_margin hbt_wcs_rc_bcs_cold vdd=3.6: v0=-0.18195, v1=-0.060496, v2=-0.060496, v3=0.060436, v4=-0.060494, v5=0.060438, v6=0.06044, v7=0.18137, margin_mv=60.437, full_swing_mv=181.95, margin_share=0.33216
 - `signoff sim build/crossings/prescaler.toml latch_margin --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/latch_margin_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - latch_margin hbt_wcs_rc_bcs_hot vdd=3.0: v0=-0.18743, v1=-0.062765, v2=-0.062763, v3=0.061886, v4=-0.062755, v5=0.061901, v6=0.061911, v7=0.18663, margin_mv=61.886, full_swing_mv=187.44, margin_share=0.33017
-  - latch_margin hbt_wcs_rc_bcs_hot vdd=3.6: v0=-0.18921, v1=-0.063362, v2=-0.063359, v3=0.062464, v4=-0.063351, v5=0.062479, v6=0.062489, v7=0.18838, margin_mv=62.464, full_swing_mv=189.21, margin_share=0.33014
+  - latch_margin hbt_wcs_rc_bcs_hot vdd=3.0: v0=-0.18758, v1=-0.062813, v2=-0.06281, v3=0.061933, v4=-0.062802, v5=0.061947, v6=0.061958, v7=0.18677, margin_mv=61.932, full_swing_mv=187.58, margin_share=0.33017
+  - latch_margin hbt_wcs_rc_bcs_hot vdd=3.6: v0=-0.18937, v1=-0.063418, v2=-0.063416, v3=0.062519, v4=-0.063407, v5=0.062534, v6=0.062544, v7=0.18855, margin_mv=62.519, full_swing_mv=189.37, margin_share=0.33013
 - `signoff sim build/crossings/prescaler.toml latch_margin --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/latch_margin_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - latch_margin hbt_bcs_rc_wcs_cold vdd=3.0: v0=-0.23489, v1=-0.078317, v2=-0.078316, v3=0.078256, v4=-0.078313, v5=0.078258, v6=0.07826, v7=0.23484, margin_mv=78.256, full_swing_mv=234.89, margin_share=0.33316
-  - latch_margin hbt_bcs_rc_wcs_cold vdd=3.6: v0=-0.23738, v1=-0.079147, v2=-0.079146, v3=0.079084, v4=-0.079143, v5=0.079086, v6=0.079089, v7=0.23732, margin_mv=79.084, full_swing_mv=237.38, margin_share=0.33316
+  - latch_margin hbt_bcs_rc_wcs_cold vdd=3.0: v0=-0.23497, v1=-0.078344, v2=-0.078343, v3=0.078282, v4=-0.07834, v5=0.078285, v6=0.078287, v7=0.23492, margin_mv=78.282, full_swing_mv=234.97, margin_share=0.33316
+  - latch_margin hbt_bcs_rc_wcs_cold vdd=3.6: v0=-0.23747, v1=-0.079178, v2=-0.079177, v3=0.079114, v4=-0.079174, v5=0.079117, v6=0.079119, v7=0.23741, margin_mv=79.115, full_swing_mv=237.47, margin_share=0.33316
 - `signoff sim build/crossings/prescaler.toml latch_margin --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/latch_margin_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - latch_margin hbt_bcs_rc_wcs_hot vdd=3.0: v0=-0.25125, v1=-0.084062, v2=-0.084059, v3=0.083091, v4=-0.084049, v5=0.083108, v6=0.08312, v7=0.25038, margin_mv=83.091, full_swing_mv=251.25, margin_share=0.33072
-  - latch_margin hbt_bcs_rc_wcs_hot vdd=3.6: v0=-0.25348, v1=-0.084813, v2=-0.08481, v3=0.083827, v4=-0.0848, v5=0.083843, v6=0.083855, v7=0.2526, margin_mv=83.827, full_swing_mv=253.48, margin_share=0.3307
+  - latch_margin hbt_bcs_rc_wcs_hot vdd=3.0: v0=-0.25137, v1=-0.084102, v2=-0.084099, v3=0.083131, v4=-0.08409, v5=0.083148, v6=0.08316, v7=0.2505, margin_mv=83.131, full_swing_mv=251.37, margin_share=0.33071
+  - latch_margin hbt_bcs_rc_wcs_hot vdd=3.6: v0=-0.25362, v1=-0.084858, v2=-0.084854, v3=0.08387, v4=-0.084844, v5=0.083887, v6=0.083899, v7=0.25273, margin_mv=83.87, full_swing_mv=253.62, margin_share=0.3307
 
 ## core
 
 - `signoff sim build/crossings/prescaler.toml core_free --corner slow_3v6_cold -j 1 --out build/crossings/runs/core_free_slow_3v6_cold --at vdd=3.6`
-  - core_free slow_3v6_cold vdd=3.6: swing=0.4203, icore=0.018616, core_ma=18.616, swing_mv=210.15, first=2.0864e-09, last=3.0072e-09, free_ghz=4.3438
-  - row core_free_running, met on the schematic: 4.34382 GHz (at least 3.8) at slow_3v6_cold vdd=3.6
+  - core_free slow_3v6_cold vdd=3.6: swing=0.42054, icore=0.017126, core_ma=17.126, swing_mv=210.27, first=2.0818e-09, last=3.0006e-09, free_ghz=4.3533
+  - row core_free_running, met on the schematic: 4.3533 GHz (at least 3.8) at slow_3v6_cold vdd=3.6
 - `signoff sim build/crossings/prescaler.toml core_free --corner fast_3v0_hot -j 1 --out build/crossings/runs/core_free_fast_3v0_hot --at vdd=3.0`
-  - core_free fast_3v0_hot vdd=3.0: swing=0.35297, icore=0.018449, core_ma=18.449, swing_mv=176.48, first=2.1632e-09, last=2.8807e-09, free_ghz=5.5748
-  - row core_free_running, met on the schematic: 5.57483 GHz (at least 3.8) at fast_3v0_hot vdd=3.0
+  - core_free fast_3v0_hot vdd=3.0: swing=0.35343, icore=0.017071, core_ma=17.07, swing_mv=176.71, first=2.161e-09, last=2.8777e-09, free_ghz=5.5806
+  - row core_free_running, met on the schematic: 5.58059 GHz (at least 3.8) at fast_3v0_hot vdd=3.0
 - `signoff sim build/crossings/prescaler.toml core_free --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/core_free_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - core_free hbt_wcs_rc_bcs_cold vdd=3.0: swing=0.3283, icore=0.017527, core_ma=17.527, swing_mv=164.15, first=2.1104e-09, last=2.8727e-09, free_ghz=5.2477
-  - core_free hbt_wcs_rc_bcs_cold vdd=3.6: swing=0.33217, icore=0.019391, core_ma=19.391, swing_mv=166.09, first=2.1142e-09, last=2.8778e-09, free_ghz=5.2384
-  - row core_free_running, met on the schematic: 5.23843 GHz (at least 3.8) at hbt_wcs_rc_bcs_cold vdd=3.6; 2 values from 5.2384 to 5.2477
+  - core_free hbt_wcs_rc_bcs_cold vdd=3.0: swing=0.32858, icore=0.01609, core_ma=16.09, swing_mv=164.29, first=2.1086e-09, last=2.8702e-09, free_ghz=5.2521
+  - core_free hbt_wcs_rc_bcs_cold vdd=3.6: swing=0.33248, icore=0.017612, core_ma=17.612, swing_mv=166.24, first=2.1124e-09, last=2.8754e-09, free_ghz=5.2428
+  - row core_free_running, met on the schematic: 5.24279 GHz (at least 3.8) at hbt_wcs_rc_bcs_cold vdd=3.6; 2 values from 5.2428 to 5.2521
 - `signoff sim build/crossings/prescaler.toml core_free --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/core_free_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - core_free hbt_wcs_rc_bcs_hot vdd=3.0: swing=0.32079, icore=0.017873, core_ma=17.873, swing_mv=160.39, first=2.0488e-09, last=2.8646e-09, free_ghz=4.903
-  - core_free hbt_wcs_rc_bcs_hot vdd=3.6: swing=0.32479, icore=0.019397, core_ma=19.397, swing_mv=162.4, first=2.0523e-09, last=2.8695e-09, free_ghz=4.8947
-  - row core_free_running, met on the schematic: 4.89466 GHz (at least 3.8) at hbt_wcs_rc_bcs_hot vdd=3.6; 2 values from 4.8947 to 4.903
+  - core_free hbt_wcs_rc_bcs_hot vdd=3.0: swing=0.32164, icore=0.016545, core_ma=16.545, swing_mv=160.82, first=2.048e-09, last=2.8634e-09, free_ghz=4.9051
+  - core_free hbt_wcs_rc_bcs_hot vdd=3.6: swing=0.32568, icore=0.017794, core_ma=17.794, swing_mv=162.84, first=2.0514e-09, last=2.8683e-09, free_ghz=4.8967
+  - row core_free_running, met on the schematic: 4.89673 GHz (at least 3.8) at hbt_wcs_rc_bcs_hot vdd=3.6; 2 values from 4.8967 to 4.9051
 - `signoff sim build/crossings/prescaler.toml core_free --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/core_free_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - core_free hbt_bcs_rc_wcs_cold vdd=3.0: swing=0.43513, icore=0.01754, core_ma=17.54, swing_mv=217.57, first=2.2301e-09, last=3.1999e-09, free_ghz=4.1244
-  - core_free hbt_bcs_rc_wcs_cold vdd=3.6: swing=0.43976, icore=0.019128, core_ma=19.128, swing_mv=219.88, first=2.0409e-09, last=3.0378e-09, free_ghz=4.0127
-  - row core_free_running, met on the schematic: 4.01273 GHz (at least 3.8) at hbt_bcs_rc_wcs_cold vdd=3.6; 2 values from 4.0127 to 4.1244
+  - core_free hbt_bcs_rc_wcs_cold vdd=3.0: swing=0.43529, icore=0.01631, core_ma=16.31, swing_mv=217.65, first=2.2071e-09, last=3.1675e-09, free_ghz=4.1647
+  - core_free hbt_bcs_rc_wcs_cold vdd=3.6: swing=0.43995, icore=0.017606, core_ma=17.606, swing_mv=219.97, first=2.0209e-09, last=3.0085e-09, free_ghz=4.05
+  - row core_free_running, met on the schematic: 4.04998 GHz (at least 3.8) at hbt_bcs_rc_wcs_cold vdd=3.6; 2 values from 4.05 to 4.1647
 - `signoff sim build/crossings/prescaler.toml core_free --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/core_free_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - core_free hbt_bcs_rc_wcs_hot vdd=3.0: swing=0.46462, icore=0.018204, core_ma=18.204, swing_mv=232.31, first=2.0141e-09, last=2.9054e-09, free_ghz=4.488
-  - core_free hbt_bcs_rc_wcs_hot vdd=3.6: swing=0.46899, icore=0.01951, core_ma=19.51, swing_mv=234.5, first=2.0345e-09, last=2.9346e-09, free_ghz=4.4438
-  - row core_free_running, met on the schematic: 4.44378 GHz (at least 3.8) at hbt_bcs_rc_wcs_hot vdd=3.6; 2 values from 4.4438 to 4.488
+  - core_free hbt_bcs_rc_wcs_hot vdd=3.0: swing=0.4649, icore=0.017059, core_ma=17.059, swing_mv=232.45, first=2.0076e-09, last=2.896e-09, free_ghz=4.5024
+  - core_free hbt_bcs_rc_wcs_hot vdd=3.6: swing=0.4693, icore=0.018127, core_ma=18.127, swing_mv=234.65, first=2.0279e-09, last=2.9251e-09, free_ghz=4.458
+  - row core_free_running, met on the schematic: 4.45799 GHz (at least 3.8) at hbt_bcs_rc_wcs_hot vdd=3.6; 2 values from 4.458 to 4.5024
 
 ## outbuf
 
 - `signoff sim build/crossings/prescaler.toml outbuf_amp --corner slow_3v6_cold -j 1 --out build/crossings/runs/outbuf_amp_slow_3v6_cold --at vdd=3.6`
-  - outbuf_amp slow_3v6_cold vdd=3.6: vdiff_pp=0.51848, ibuf=0.0086449, base_pp=0.34382, tap_pp=0.45297, vout_mv=259.24, ibuf_ma=8.6449, hf_ratio=0.75903, first_low=-0.26807, first_high=0.22572, second_high=0.24834, first_low_mv=268.07, first_high_mv=225.72, second_high_mv=248.34, dc_ratio=0.28459, rise1=2.1412e-09, fall1=2.0167e-09, rise2=2.3912e-09, fall2=2.2667e-09, rise3=2.6412e-09, fall3=2.5167e-09, rise4=2.8912e-09, fall4=2.7667e-09, rise5=3.1412e-09, fall5=3.0167e-09, duty_pct=50.198, duty_err_pct=0.199, vbc_late_p=-0.052094, vbc_late_n=-0.054172, vbc_pair_settled_mv=-52.094, lift_v=2.7995 and 10 more
+  - outbuf_amp slow_3v6_cold vdd=3.6: vdiff_pp=0.48333, ibuf=0.0079053, base_pp=0.34657, tap_pp=0.45294, vout_mv=241.66, ibuf_ma=7.9053, hf_ratio=0.76516, first_low=-0.24762, first_high=0.21717, second_high=0.23429, first_low_mv=247.62, first_high_mv=217.17, second_high_mv=234.29, dc_ratio=0.29137, rise1=2.1413e-09, fall1=2.0168e-09, rise2=2.3913e-09, fall2=2.2668e-09, rise3=2.6413e-09, fall3=2.5168e-09, rise4=2.8913e-09, fall4=2.7668e-09, rise5=3.1413e-09, fall5=3.0168e-09, duty_pct=50.191, duty_err_pct=0.1918, vbc_late_p=-0.055095, vbc_late_n=-0.056938, vbc_pair_settled_mv=-55.095, lift_v=2.7998 and 10 more
 - `signoff sim build/crossings/prescaler.toml outbuf_amp --corner fast_3v0_hot -j 1 --out build/crossings/runs/outbuf_amp_fast_3v0_hot --at vdd=3.0`
-  - outbuf_amp fast_3v0_hot vdd=3.0: vdiff_pp=0.47993, ibuf=0.0087322, base_pp=0.32995, tap_pp=0.45378, vout_mv=239.97, ibuf_ma=8.7322, hf_ratio=0.72712, first_low=-0.25828, first_high=0.21397, second_high=0.23292, first_low_mv=258.28, first_high_mv=213.97, second_high_mv=232.92, dc_ratio=0.29283, rise1=2.141e-09, fall1=2.0165e-09, rise2=2.391e-09, fall2=2.2665e-09, rise3=2.641e-09, fall3=2.5165e-09, rise4=2.891e-09, fall4=2.7665e-09, rise5=3.141e-09, fall5=3.0165e-09, duty_pct=50.203, duty_err_pct=0.2082, vbc_late_p=-0.011071, vbc_late_n=-0.014711, vbc_pair_settled_mv=-11.071, lift_v=2.3117 and 10 more
+  - outbuf_amp fast_3v0_hot vdd=3.0: vdiff_pp=0.45351, ibuf=0.0080023, base_pp=0.33323, tap_pp=0.45375, vout_mv=226.75, ibuf_ma=8.0023, hf_ratio=0.7344, first_low=-0.24156, first_high=0.2044, second_high=0.22071, first_low_mv=241.56, first_high_mv=204.4, second_high_mv=220.71, dc_ratio=0.29899, rise1=2.1411e-09, fall1=2.0166e-09, rise2=2.3911e-09, fall2=2.2666e-09, rise3=2.6411e-09, fall3=2.5166e-09, rise4=2.8911e-09, fall4=2.7666e-09, rise5=3.1411e-09, fall5=3.0165e-09, duty_pct=50.19, duty_err_pct=0.1946, vbc_late_p=-0.010807, vbc_late_n=-0.013881, vbc_pair_settled_mv=-10.807, lift_v=2.312 and 10 more
 - `signoff sim build/crossings/prescaler.toml outbuf_amp --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/outbuf_amp_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - outbuf_amp hbt_wcs_rc_bcs_cold vdd=3.0: vdiff_pp=0.45213, ibuf=0.0073991, base_pp=0.31783, tap_pp=0.45315, vout_mv=226.07, ibuf_ma=7.3991, hf_ratio=0.70138, first_low=-0.2349, first_high=0.20908, second_high=0.2227, first_low_mv=234.9, first_high_mv=209.07, second_high_mv=222.7, dc_ratio=0.29279, rise1=2.1418e-09, fall1=2.0175e-09, rise2=2.3918e-09, fall2=2.2675e-09, rise3=2.6418e-09, fall3=2.5175e-09, rise4=2.8918e-09, fall4=2.7675e-09, rise5=3.1418e-09, fall5=3.0175e-09, duty_pct=50.283, duty_err_pct=0.29139, vbc_late_p=-0.068541, vbc_late_n=-0.073095, vbc_pair_settled_mv=-68.541, lift_v=2.5698 and 10 more
-  - outbuf_amp hbt_wcs_rc_bcs_cold vdd=3.6: vdiff_pp=0.51643, ibuf=0.0093809, base_pp=0.33057, tap_pp=0.45167, vout_mv=258.21, ibuf_ma=9.3809, hf_ratio=0.73189, first_low=-0.26957, first_high=0.23592, second_high=0.25405, first_low_mv=269.57, first_high_mv=235.92, second_high_mv=254.05, dc_ratio=0.28911, rise1=2.1402e-09, fall1=2.0158e-09, rise2=2.3902e-09, fall2=2.2658e-09, rise3=2.6402e-09, fall3=2.5158e-09, rise4=2.8902e-09, fall4=2.7658e-09, rise5=3.1402e-09, fall5=3.0158e-09, duty_pct=50.246, duty_err_pct=0.253, vbc_late_p=-0.17856, vbc_late_n=-0.18256, vbc_pair_settled_mv=-178.56, lift_v=2.8147 and 10 more
+  - outbuf_amp hbt_wcs_rc_bcs_cold vdd=3.0: vdiff_pp=0.42593, ibuf=0.0067345, base_pp=0.32064, tap_pp=0.45311, vout_mv=212.96, ibuf_ma=6.7345, hf_ratio=0.70766, first_low=-0.21912, first_high=0.20054, second_high=0.2106, first_low_mv=219.12, first_high_mv=200.54, second_high_mv=210.6, dc_ratio=0.29819, rise1=2.1419e-09, fall1=2.0176e-09, rise2=2.3919e-09, fall2=2.2676e-09, rise3=2.6419e-09, fall3=2.5176e-09, rise4=2.8919e-09, fall4=2.7676e-09, rise5=3.1419e-09, fall5=3.0176e-09, duty_pct=50.267, duty_err_pct=0.27479, vbc_late_p=-0.069634, vbc_late_n=-0.073694, vbc_pair_settled_mv=-69.634, lift_v=2.5702 and 10 more
+  - outbuf_amp hbt_wcs_rc_bcs_cold vdd=3.6: vdiff_pp=0.47947, ibuf=0.0085056, base_pp=0.33419, tap_pp=0.45165, vout_mv=239.74, ibuf_ma=8.5056, hf_ratio=0.73993, first_low=-0.247, first_high=0.22453, second_high=0.23715, first_low_mv=247, first_high_mv=224.53, second_high_mv=237.15, dc_ratio=0.29624, rise1=2.1403e-09, fall1=2.0159e-09, rise2=2.3903e-09, fall2=2.2659e-09, rise3=2.6403e-09, fall3=2.5159e-09, rise4=2.8903e-09, fall4=2.7659e-09, rise5=3.1403e-09, fall5=3.0159e-09, duty_pct=50.238, duty_err_pct=0.2446, vbc_late_p=-0.19795, vbc_late_n=-0.2013, vbc_pair_settled_mv=-197.95, lift_v=2.815 and 10 more
 - `signoff sim build/crossings/prescaler.toml outbuf_amp --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/outbuf_amp_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - outbuf_amp hbt_wcs_rc_bcs_hot vdd=3.0: vdiff_pp=0.4276, ibuf=0.0083262, base_pp=0.31239, tap_pp=0.45946, vout_mv=213.8, ibuf_ma=8.3262, hf_ratio=0.6799, first_low=-0.24297, first_high=0.17769, second_high=0.2027, first_low_mv=242.97, first_high_mv=177.69, second_high_mv=202.71, dc_ratio=0.22703, rise1=2.1425e-09, fall1=2.0179e-09, rise2=2.3925e-09, fall2=2.2679e-09, rise3=2.6426e-09, fall3=2.5179e-09, rise4=2.8926e-09, fall4=2.7679e-09, rise5=3.1426e-09, fall5=3.0179e-09, duty_pct=50.122, duty_err_pct=0.1248, vbc_late_p=-0.080967, vbc_late_n=-0.081982, vbc_pair_settled_mv=-80.968, lift_v=2.3514 and 10 more
-  - outbuf_amp hbt_wcs_rc_bcs_hot vdd=3.6: vdiff_pp=0.47808, ibuf=0.010246, base_pp=0.32677, tap_pp=0.45858, vout_mv=239.04, ibuf_ma=10.246, hf_ratio=0.71256, first_low=-0.27347, first_high=0.19764, second_high=0.22679, first_low_mv=273.46, first_high_mv=197.65, second_high_mv=226.79, dc_ratio=0.21781, rise1=2.1413e-09, fall1=2.0166e-09, rise2=2.3913e-09, fall2=2.2666e-09, rise3=2.6413e-09, fall3=2.5166e-09, rise4=2.8913e-09, fall4=2.7666e-09, rise5=3.1413e-09, fall5=3.0166e-09, duty_pct=50.11, duty_err_pct=0.1132, vbc_late_p=-0.22828, vbc_late_n=-0.22889, vbc_pair_settled_mv=-228.28, lift_v=2.5624 and 10 more
+  - outbuf_amp hbt_wcs_rc_bcs_hot vdd=3.0: vdiff_pp=0.40911, ibuf=0.0076345, base_pp=0.31487, tap_pp=0.45943, vout_mv=204.56, ibuf_ma=7.6345, hf_ratio=0.68536, first_low=-0.22817, first_high=0.17234, second_high=0.19466, first_low_mv=228.17, first_high_mv=172.34, second_high_mv=194.66, dc_ratio=0.23648, rise1=2.1427e-09, fall1=2.0181e-09, rise2=2.3927e-09, fall2=2.2681e-09, rise3=2.6427e-09, fall3=2.518e-09, rise4=2.8927e-09, fall4=2.768e-09, rise5=3.1427e-09, fall5=3.018e-09, duty_pct=50.125, duty_err_pct=0.1288, vbc_late_p=-0.074572, vbc_late_n=-0.075691, vbc_pair_settled_mv=-74.572, lift_v=2.3521 and 10 more
+  - outbuf_amp hbt_wcs_rc_bcs_hot vdd=3.6: vdiff_pp=0.45235, ibuf=0.0093618, base_pp=0.3299, tap_pp=0.45854, vout_mv=226.18, ibuf_ma=9.3618, hf_ratio=0.71945, first_low=-0.25306, first_high=0.18996, second_high=0.21548, first_low_mv=253.06, first_high_mv=189.96, second_high_mv=215.48, dc_ratio=0.22937, rise1=2.1415e-09, fall1=2.0168e-09, rise2=2.3915e-09, fall2=2.2668e-09, rise3=2.6415e-09, fall3=2.5168e-09, rise4=2.8915e-09, fall4=2.7668e-09, rise5=3.1415e-09, fall5=3.0167e-09, duty_pct=50.118, duty_err_pct=0.1212, vbc_late_p=-0.23629, vbc_late_n=-0.23713, vbc_pair_settled_mv=-236.29, lift_v=2.5633 and 10 more
 - `signoff sim build/crossings/prescaler.toml outbuf_amp --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/outbuf_amp_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - outbuf_amp hbt_bcs_rc_wcs_cold vdd=3.0: vdiff_pp=0.48951, ibuf=0.0072983, base_pp=0.34913, tap_pp=0.45103, vout_mv=244.76, ibuf_ma=7.2983, hf_ratio=0.77406, first_low=-0.24911, first_high=0.23547, second_high=0.24217, first_low_mv=249.11, first_high_mv=235.47, second_high_mv=242.17, dc_ratio=0.32647, rise1=2.1412e-09, fall1=2.0169e-09, rise2=2.3912e-09, fall2=2.2669e-09, rise3=2.6412e-09, fall3=2.5169e-09, rise4=2.8912e-09, fall4=2.7669e-09, rise5=3.1412e-09, fall5=3.0169e-09, duty_pct=50.29, duty_err_pct=0.2922, vbc_late_p=0.12894, vbc_late_n=0.12496, vbc_pair_settled_mv=128.94, lift_v=2.5544 and 10 more
-  - outbuf_amp hbt_bcs_rc_wcs_cold vdd=3.6: vdiff_pp=0.54798, ibuf=0.0089674, base_pp=0.36153, tap_pp=0.45, vout_mv=273.99, ibuf_ma=8.9674, hf_ratio=0.8034, first_low=-0.2784, first_high=0.26384, second_high=0.27146, first_low_mv=278.4, first_high_mv=263.84, second_high_mv=271.46, dc_ratio=0.32736, rise1=2.1395e-09, fall1=2.0151e-09, rise2=2.3895e-09, fall2=2.2651e-09, rise3=2.6395e-09, fall3=2.5151e-09, rise4=2.8895e-09, fall4=2.7651e-09, rise5=3.1395e-09, fall5=3.0151e-09, duty_pct=50.262, duty_err_pct=0.2646, vbc_late_p=-0.0056323, vbc_late_n=-0.0092771, vbc_pair_settled_mv=-5.6323, lift_v=2.7622 and 10 more
+  - outbuf_amp hbt_bcs_rc_wcs_cold vdd=3.0: vdiff_pp=0.46154, ibuf=0.0067074, base_pp=0.35129, tap_pp=0.45101, vout_mv=230.77, ibuf_ma=6.7074, hf_ratio=0.77891, first_low=-0.2341, first_high=0.22344, second_high=0.22871, first_low_mv=234.1, first_high_mv=223.44, second_high_mv=228.71, dc_ratio=0.32936, rise1=2.1413e-09, fall1=2.0169e-09, rise2=2.3913e-09, fall2=2.2669e-09, rise3=2.6413e-09, fall3=2.5169e-09, rise4=2.8913e-09, fall4=2.7669e-09, rise5=3.1413e-09, fall5=3.0169e-09, duty_pct=50.261, duty_err_pct=0.2636, vbc_late_p=0.14176, vbc_late_n=0.13854, vbc_pair_settled_mv=141.76, lift_v=2.5545 and 10 more
+  - outbuf_amp hbt_bcs_rc_wcs_cold vdd=3.6: vdiff_pp=0.5081, ibuf=0.0082041, base_pp=0.36448, tap_pp=0.45, vout_mv=254.05, ibuf_ma=8.2041, hf_ratio=0.80996, first_low=-0.25734, first_high=0.24652, second_high=0.25213, first_low_mv=257.34, first_high_mv=246.51, second_high_mv=252.13, dc_ratio=0.33138, rise1=2.1395e-09, fall1=2.0151e-09, rise2=2.3895e-09, fall2=2.2651e-09, rise3=2.6395e-09, fall3=2.5151e-09, rise4=2.8895e-09, fall4=2.7651e-09, rise5=3.1395e-09, fall5=3.0151e-09, duty_pct=50.239, duty_err_pct=0.2408, vbc_late_p=-0.011044, vbc_late_n=-0.014056, vbc_pair_settled_mv=-11.044, lift_v=2.7623 and 10 more
 - `signoff sim build/crossings/prescaler.toml outbuf_amp --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/outbuf_amp_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - outbuf_amp hbt_bcs_rc_wcs_hot vdd=3.0: vdiff_pp=0.49326, ibuf=0.008238, base_pp=0.33954, tap_pp=0.45506, vout_mv=246.63, ibuf_ma=8.238, hf_ratio=0.74614, first_low=-0.26439, first_high=0.20606, second_high=0.22979, first_low_mv=264.39, first_high_mv=206.06, second_high_mv=229.79, dc_ratio=0.28687, rise1=2.1423e-09, fall1=2.0177e-09, rise2=2.3923e-09, fall2=2.2677e-09, rise3=2.6423e-09, fall3=2.5177e-09, rise4=2.8923e-09, fall4=2.7677e-09, rise5=3.1423e-09, fall5=3.0177e-09, duty_pct=50.158, duty_err_pct=0.1604, vbc_late_p=0.13917, vbc_late_n=0.13748, vbc_pair_settled_mv=139.17, lift_v=2.295 and 10 more
-  - outbuf_amp hbt_bcs_rc_wcs_hot vdd=3.6: vdiff_pp=0.54358, ibuf=0.0098566, base_pp=0.35002, tap_pp=0.45392, vout_mv=271.79, ibuf_ma=9.8566, hf_ratio=0.77111, first_low=-0.29156, first_high=0.22702, second_high=0.25387, first_low_mv=291.56, first_high_mv=227.02, second_high_mv=253.87, dc_ratio=0.28314, rise1=2.1409e-09, fall1=2.0162e-09, rise2=2.3909e-09, fall2=2.2663e-09, rise3=2.6409e-09, fall3=2.5163e-09, rise4=2.8909e-09, fall4=2.7663e-09, rise5=3.1409e-09, fall5=3.0163e-09, duty_pct=50.165, duty_err_pct=0.1662, vbc_late_p=-0.019539, vbc_late_n=-0.021705, vbc_pair_settled_mv=-19.54, lift_v=2.4779 and 10 more
+  - outbuf_amp hbt_bcs_rc_wcs_hot vdd=3.0: vdiff_pp=0.46957, ibuf=0.0076257, base_pp=0.34179, tap_pp=0.45503, vout_mv=234.78, ibuf_ma=7.6257, hf_ratio=0.75114, first_low=-0.24943, first_high=0.19888, second_high=0.22003, first_low_mv=249.43, first_high_mv=198.88, second_high_mv=220.03, dc_ratio=0.29276, rise1=2.1424e-09, fall1=2.0178e-09, rise2=2.3924e-09, fall2=2.2678e-09, rise3=2.6424e-09, fall3=2.5178e-09, rise4=2.8924e-09, fall4=2.7678e-09, rise5=3.1424e-09, fall5=3.0178e-09, duty_pct=50.145, duty_err_pct=0.147, vbc_late_p=0.15983, vbc_late_n=0.1585, vbc_pair_settled_mv=159.83, lift_v=2.2952 and 10 more
+  - outbuf_amp hbt_bcs_rc_wcs_hot vdd=3.6: vdiff_pp=0.51066, ibuf=0.009084, base_pp=0.35309, tap_pp=0.45389, vout_mv=255.33, ibuf_ma=9.084, hf_ratio=0.77793, first_low=-0.27104, first_high=0.21698, second_high=0.24021, first_low_mv=271.04, first_high_mv=216.98, second_high_mv=240.21, dc_ratio=0.29079, rise1=2.141e-09, fall1=2.0163e-09, rise2=2.3909e-09, fall2=2.2663e-09, rise3=2.6409e-09, fall3=2.5163e-09, rise4=2.8909e-09, fall4=2.7663e-09, rise5=3.1409e-09, fall5=3.0163e-09, duty_pct=50.156, duty_err_pct=0.157, vbc_late_p=-0.015007, vbc_late_n=-0.016735, vbc_pair_settled_mv=-15.007, lift_v=2.4781 and 10 more
 
 ## bias
 
 - `signoff sim build/crossings/prescaler.toml bias_levels --corner slow_3v6_cold -j 1 --out build/crossings/runs/bias_levels_slow_3v6_cold --at vdd=3.6`
-  - bias_levels slow_3v6_cold vdd=3.6: vbt=1.2667, vfb=3.3834, vin=2.2475, vck_est=2.4223, vck_above_half_mv=622.29, vfb_below_vcc_mv=216.63, itail_ma=1.1643, ibias_ma=1.4116, vce_ref_v=1.1408, vce_helper_v=1.1424, vbc_ref_mv=-264.67, vbc_helper_mv=-268.21, vce_max_v=1.1424, vbc_max_mv=-264.67
-  - row bias_devices_vce, met on the schematic: 1.14244 V (at most 1.5) at slow_3v6_cold vdd=3.6
+  - bias_levels slow_3v6_cold vdd=3.6: vbt=1.2667, vfb=3.3848, vin=2.2475, vck_est=2.4199, vck_above_half_mv=619.92, vfb_below_vcc_mv=215.17, itail_ma=1.1644, ibias_ma=1.411, vce_ref_v=1.1412, vce_helper_v=1.1383, vbc_ref_mv=-265.08, vbc_helper_mv=-263.72, vce_max_v=1.1412, vbc_max_mv=-263.72
+  - row bias_devices_vce, met on the schematic: 1.14119 V (at most 1.5) at slow_3v6_cold vdd=3.6
 - `signoff sim build/crossings/prescaler.toml bias_levels --corner fast_3v0_hot -j 1 --out build/crossings/runs/bias_levels_fast_3v0_hot --at vdd=3.0`
-  - bias_levels fast_3v0_hot vdd=3.0: vbt=1.0685, vfb=2.6951, vin=1.8539, vck_est=1.9005, vck_above_half_mv=400.48, vfb_below_vcc_mv=304.89, itail_ma=1.1996, ibias_ma=1.4498, vce_ref_v=0.89169, vce_helper_v=0.93605, vbc_ref_mv=-187.03, vbc_helper_mv=-234.29, vce_max_v=0.93605, vbc_max_mv=-187.03
-  - row bias_devices_vce, met on the schematic: 0.936054 V (at most 1.5) at fast_3v0_hot vdd=3.0
+  - bias_levels fast_3v0_hot vdd=3.0: vbt=1.0685, vfb=2.6964, vin=1.8539, vck_est=1.8985, vck_above_half_mv=398.52, vfb_below_vcc_mv=303.56, itail_ma=1.1998, ibias_ma=1.45, vce_ref_v=0.89229, vce_helper_v=0.93251, vbc_ref_mv=-187.64, vbc_helper_mv=-230.15, vce_max_v=0.93251, vbc_max_mv=-187.64
+  - row bias_devices_vce, met on the schematic: 0.932509 V (at most 1.5) at fast_3v0_hot vdd=3.0
 - `signoff sim build/crossings/prescaler.toml bias_levels --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/bias_levels_hbt_wcs_rc_bcs_cold --at vdd=3.0,3.6`
-  - bias_levels hbt_wcs_rc_bcs_cold vdd=3.0: vbt=1.1886, vfb=2.9076, vin=1.9473, vck_est=1.9481, vck_above_half_mv=448.13, vfb_below_vcc_mv=92.402, itail_ma=1.0559, ibias_ma=1.2575, vce_ref_v=1.2583, vce_helper_v=0.79438, vbc_ref_mv=-382.77, vbc_helper_mv=83.277, vce_max_v=1.2583, vbc_max_mv=83.277
-  - bias_levels hbt_wcs_rc_bcs_cold vdd=3.6: vbt=1.1886, vfb=3.3826, vin=2.2534, vck_est=2.408, vck_above_half_mv=607.95, vfb_below_vcc_mv=217.38, itail_ma=1.0675, ibias_ma=1.6994, vce_ref_v=1.2575, vce_helper_v=1.2413, vbc_ref_mv=-382.01, vbc_helper_mv=-364.38, vce_max_v=1.2575, vbc_max_mv=-364.38
-  - row bias_devices_vce, met on the schematic: 1.25831 V (at most 1.5) at hbt_wcs_rc_bcs_cold vdd=3.0; 2 values from 1.2575 to 1.2583
+  - bias_levels hbt_wcs_rc_bcs_cold vdd=3.0: vbt=1.1886, vfb=2.9087, vin=1.9474, vck_est=1.9455, vck_above_half_mv=445.5, vfb_below_vcc_mv=91.351, itail_ma=1.0561, ibias_ma=1.2569, vce_ref_v=1.2587, vce_helper_v=0.79127, vbc_ref_mv=-383.13, vbc_helper_mv=86.724, vce_max_v=1.2587, vbc_max_mv=86.724
+  - bias_levels hbt_wcs_rc_bcs_cold vdd=3.6: vbt=1.1886, vfb=3.3841, vin=2.2535, vck_est=2.4051, vck_above_half_mv=605.13, vfb_below_vcc_mv=215.91, itail_ma=1.0677, ibias_ma=1.6979, vce_ref_v=1.2579, vce_helper_v=1.2381, vbc_ref_mv=-382.36, vbc_helper_mv=-360.89, vce_max_v=1.2579, vbc_max_mv=-360.89
+  - row bias_devices_vce, met on the schematic: 1.25866 V (at most 1.5) at hbt_wcs_rc_bcs_cold vdd=3.0; 2 values from 1.2579 to 1.2587
 - `signoff sim build/crossings/prescaler.toml bias_levels --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/bias_levels_hbt_wcs_rc_bcs_hot --at vdd=3.0,3.6`
-  - bias_levels hbt_wcs_rc_bcs_hot vdd=3.0: vbt=1.0887, vfb=2.7055, vin=1.8548, vck_est=1.8685, vck_above_half_mv=368.47, vfb_below_vcc_mv=294.47, itail_ma=1.1451, ibias_ma=1.4774, vce_ref_v=0.94977, vce_helper_v=0.83894, vbc_ref_mv=-223.76, vbc_helper_mv=-103.42, vce_max_v=0.94977, vbc_max_mv=-103.42
-  - bias_levels hbt_wcs_rc_bcs_hot vdd=3.6: vbt=1.0888, vfb=3.1052, vin=2.1595, vck_est=2.2524, vck_above_half_mv=452.38, vfb_below_vcc_mv=494.77, itail_ma=1.1565, ibias_ma=1.9075, vce_ref_v=0.94903, vce_helper_v=1.2846, vbc_ref_mv=-223.02, vbc_helper_mv=-549.75, vce_max_v=1.2846, vbc_max_mv=-223.02
-  - row bias_devices_vce, met on the schematic: 1.28457 V (at most 1.5) at hbt_wcs_rc_bcs_hot vdd=3.6; 2 values from 0.94977 to 1.2846
+  - bias_levels hbt_wcs_rc_bcs_hot vdd=3.0: vbt=1.0886, vfb=2.7099, vin=1.8549, vck_est=1.8681, vck_above_half_mv=368.09, vfb_below_vcc_mv=290.13, itail_ma=1.1451, ibias_ma=1.4778, vce_ref_v=0.9515, vce_helper_v=0.8275, vbc_ref_mv=-225.51, vbc_helper_mv=-90.354, vce_max_v=0.9515, vbc_max_mv=-90.354
+  - bias_levels hbt_wcs_rc_bcs_hot vdd=3.6: vbt=1.0886, vfb=3.111, vin=2.1598, vck_est=2.2527, vck_above_half_mv=452.74, vfb_below_vcc_mv=489.04, itail_ma=1.1567, ibias_ma=1.906, vce_ref_v=0.95075, vce_helper_v=1.273, vbc_ref_mv=-224.75, vbc_helper_mv=-536.57, vce_max_v=1.273, vbc_max_mv=-224.75
+  - row bias_devices_vce, met on the schematic: 1.27298 V (at most 1.5) at hbt_wcs_rc_bcs_hot vdd=3.6; 2 values from 0.9515 to 1.273
 - `signoff sim build/crossings/prescaler.toml bias_levels --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/bias_levels_hbt_bcs_rc_wcs_cold --at vdd=3.0,3.6`
-  - bias_levels hbt_bcs_rc_wcs_cold vdd=3.0: vbt=1.253, vfb=2.9011, vin=1.9383, vck_est=1.984, vck_above_half_mv=483.97, vfb_below_vcc_mv=98.898, itail_ma=1.2088, ibias_ma=1.0659, vce_ref_v=1.1098, vce_helper_v=0.73784, vbc_ref_mv=-247.69, vbc_helper_mv=120.5, vce_max_v=1.1098, vbc_max_mv=120.5
-  - bias_levels hbt_bcs_rc_wcs_cold vdd=3.6: vbt=1.2531, vfb=3.3767, vin=2.2432, vck_est=2.4509, vck_above_half_mv=650.92, vfb_below_vcc_mv=223.25, itail_ma=1.2206, ibias_ma=1.4099, vce_ref_v=1.109, vce_helper_v=1.1861, vbc_ref_mv=-246.94, vbc_helper_mv=-328.53, vce_max_v=1.1861, vbc_max_mv=-246.94
-  - row bias_devices_vce, met on the schematic: 1.18614 V (at most 1.5) at hbt_bcs_rc_wcs_cold vdd=3.6; 2 values from 1.1098 to 1.1861
+  - bias_levels hbt_bcs_rc_wcs_cold vdd=3.0: vbt=1.253, vfb=2.9014, vin=1.9384, vck_est=1.982, vck_above_half_mv=482.01, vfb_below_vcc_mv=98.571, itail_ma=1.2089, ibias_ma=1.066, vce_ref_v=1.1099, vce_helper_v=0.7366, vbc_ref_mv=-247.81, vbc_helper_mv=121.86, vce_max_v=1.1099, vbc_max_mv=121.86
+  - bias_levels hbt_bcs_rc_wcs_cold vdd=3.6: vbt=1.2531, vfb=3.3772, vin=2.2432, vck_est=2.4488, vck_above_half_mv=648.83, vfb_below_vcc_mv=222.8, itail_ma=1.2208, ibias_ma=1.4097, vce_ref_v=1.1091, vce_helper_v=1.1849, vbc_ref_mv=-247.06, vbc_helper_mv=-327.16, vce_max_v=1.1849, vbc_max_mv=-247.06
+  - row bias_devices_vce, met on the schematic: 1.18489 V (at most 1.5) at hbt_bcs_rc_wcs_cold vdd=3.6; 2 values from 1.1099 to 1.1849
 - `signoff sim build/crossings/prescaler.toml bias_levels --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/bias_levels_hbt_bcs_rc_wcs_hot --at vdd=3.0,3.6`
-  - bias_levels hbt_bcs_rc_wcs_hot vdd=3.0: vbt=1.1619, vfb=2.6871, vin=1.8463, vck_est=1.9037, vck_above_half_mv=403.66, vfb_below_vcc_mv=312.91, itail_ma=1.321, ibias_ma=1.2221, vce_ref_v=0.77155, vce_helper_v=0.81596, vbc_ref_mv=-66.238, vbc_helper_mv=-117.15, vce_max_v=0.81596, vbc_max_mv=-66.238
-  - bias_levels hbt_bcs_rc_wcs_hot vdd=3.6: vbt=1.162, vfb=3.0864, vin=2.1497, vck_est=2.2934, vck_above_half_mv=493.4, vfb_below_vcc_mv=513.61, itail_ma=1.3332, ibias_ma=1.5577, vce_ref_v=0.7708, vce_helper_v=1.2638, vbc_ref_mv=-65.48, vbc_helper_mv=-565.63, vce_max_v=1.2638, vbc_max_mv=-65.48
-  - row bias_devices_vce, met on the schematic: 1.26377 V (at most 1.5) at hbt_bcs_rc_wcs_hot vdd=3.6; 2 values from 0.81596 to 1.2638
+  - bias_levels hbt_bcs_rc_wcs_hot vdd=3.0: vbt=1.1619, vfb=2.6884, vin=1.8463, vck_est=1.9019, vck_above_half_mv=401.9, vfb_below_vcc_mv=311.57, itail_ma=1.3212, ibias_ma=1.2228, vce_ref_v=0.77226, vce_helper_v=0.81133, vbc_ref_mv=-66.948, vbc_helper_mv=-111.83, vce_max_v=0.81133, vbc_max_mv=-66.948
+  - bias_levels hbt_bcs_rc_wcs_hot vdd=3.6: vbt=1.1619, vfb=3.0881, vin=2.1498, vck_est=2.2918, vck_above_half_mv=491.84, vfb_below_vcc_mv=511.86, itail_ma=1.3334, ibias_ma=1.558, vce_ref_v=0.7715, vce_helper_v=1.2591, vbc_ref_mv=-66.185, vbc_helper_mv=-560.27, vce_max_v=1.2591, vbc_max_mv=-66.185
+  - row bias_devices_vce, met on the schematic: 1.25909 V (at most 1.5) at hbt_bcs_rc_wcs_hot vdd=3.6; 2 values from 0.81133 to 1.2591
 
 ## whole circuit
 
 - `signoff sim build/crossings/prescaler.toml stress --corner slow_3v6_cold -j 1 --out build/crossings/runs/stress_slow_3v6_cold`
-  - stress slow_3v6_cold vdd=3.6: vce_max_v=1.4349, vbc_max_mv=273.96, clock_base_swing_min_mv=83.18, clock_base_swing_max_mv=85.8
-  - stress slow_3v6_cold temp=-40 vdd=3.0: vce_max_v=1.336, vbc_max_mv=263.09, clock_base_swing_min_mv=69, clock_base_swing_max_mv=71.61
-  - stress slow_3v6_cold iref=180u temp=-40 vdd=3.0: vce_max_v=1.3487, vbc_max_mv=235.7, clock_base_swing_min_mv=66.54, clock_base_swing_max_mv=69.2
-  - stress slow_3v6_cold iref=220u temp=-40 vdd=3.0: vce_max_v=1.3195, vbc_max_mv=293.3, clock_base_swing_min_mv=71.28, clock_base_swing_max_mv=73.86
-  - stress slow_3v6_cold iref=180u vdd=3.6: vce_max_v=1.4458, vbc_max_mv=245.68, clock_base_swing_min_mv=79.9, clock_base_swing_max_mv=82.8
-  - stress slow_3v6_cold iref=220u vdd=3.6: vce_max_v=1.4222, vbc_max_mv=302.02, clock_base_swing_min_mv=86.07, clock_base_swing_max_mv=88.78
-  - row vce_max, met on the schematic: 1.4349 V (at most 1.5) at slow_3v6_cold vdd=3.6
-  - row no_saturation, met on the schematic: 263.09 mV (at most 300) at slow_3v6_cold temp=-40 vdd=3.0
-  - row reference_tolerance_vbc, met on the schematic: 293.3 mV (at most 300) at slow_3v6_cold iref=220u temp=-40 vdd=3.0; 2 values from 235.7 to 293.3
-  - row reference_tolerance_vce, met on the schematic: 1.4458 V (at most 1.5) at slow_3v6_cold iref=180u vdd=3.6; 2 values from 1.4222 to 1.4458
+  - stress slow_3v6_cold vdd=3.6: vce_max_v=1.4389, vbc_max_mv=289.77, clock_base_swing_min_mv=111.53, clock_base_swing_max_mv=113.84
+  - stress slow_3v6_cold temp=-40 vdd=3.0: vce_max_v=1.3438, vbc_max_mv=277.29, clock_base_swing_min_mv=91.87, clock_base_swing_max_mv=93.55
+  - stress slow_3v6_cold iref=180u temp=-40 vdd=3.0: vce_max_v=1.3619, vbc_max_mv=249.81, clock_base_swing_min_mv=88.31, clock_base_swing_max_mv=90.22
+  - stress slow_3v6_cold iref=220u temp=-40 vdd=3.0: vce_max_v=1.3926, vbc_max_mv=318.2, clock_base_swing_min_mv=94.06, clock_base_swing_max_mv=95.68
+  - stress slow_3v6_cold iref=180u vdd=3.6: vce_max_v=1.4546, vbc_max_mv=259.97, clock_base_swing_min_mv=104.84, clock_base_swing_max_mv=107.04
+  - stress slow_3v6_cold iref=220u vdd=3.6: vce_max_v=1.4229, vbc_max_mv=318.04, clock_base_swing_min_mv=115.88, clock_base_swing_max_mv=118.3
+  - stress slow_3v6_cold temp=125 vdd=3.0: vce_max_v=1.2612, vbc_max_mv=287.88, clock_base_swing_min_mv=76.21, clock_base_swing_max_mv=77.97
+  - row vce_max, met on the schematic: 1.4389 V (at most 1.5) at slow_3v6_cold vdd=3.6
+  - row no_saturation, met on the schematic: 277.29 mV (at most 300) at slow_3v6_cold temp=-40 vdd=3.0
+  - row reference_tolerance_vbc, missed on the schematic: 318.2 mV (at most 300) at slow_3v6_cold iref=220u temp=-40 vdd=3.0; 2 values from 249.81 to 318.2, 1 outside
+  - row reference_tolerance_vce, met on the schematic: 1.4546 V (at most 1.5) at slow_3v6_cold iref=180u vdd=3.6; 2 values from 1.4229 to 1.4546
+  - row no_saturation_hot, met on the schematic: 287.88 mV (at most 300) at slow_3v6_cold temp=125 vdd=3.0
 - `signoff sim build/crossings/prescaler.toml stress --corner fast_3v0_hot -j 1 --out build/crossings/runs/stress_fast_3v0_hot`
-  - stress fast_3v0_hot vdd=3.6: vce_max_v=1.4043, vbc_max_mv=247.89, clock_base_swing_min_mv=106.06, clock_base_swing_max_mv=108.69
-  - stress fast_3v0_hot temp=-40 vdd=3.0: vce_max_v=1.3452, vbc_max_mv=222.13, clock_base_swing_min_mv=74.75, clock_base_swing_max_mv=77.5
-  - stress fast_3v0_hot iref=180u temp=-40 vdd=3.0: vce_max_v=1.3555, vbc_max_mv=198.26, clock_base_swing_min_mv=71.64, clock_base_swing_max_mv=74.15
-  - stress fast_3v0_hot iref=220u temp=-40 vdd=3.0: vce_max_v=1.3322, vbc_max_mv=245.63, clock_base_swing_min_mv=77.58, clock_base_swing_max_mv=80.45
-  - stress fast_3v0_hot iref=180u vdd=3.6: vce_max_v=1.4488, vbc_max_mv=215.21, clock_base_swing_min_mv=100.7, clock_base_swing_max_mv=103.2
-  - stress fast_3v0_hot iref=220u vdd=3.6: vce_max_v=1.36, vbc_max_mv=278.37, clock_base_swing_min_mv=111.37, clock_base_swing_max_mv=114.3
-  - row vce_max, met on the schematic: 1.4043 V (at most 1.5) at fast_3v0_hot vdd=3.6
-  - row no_saturation, met on the schematic: 222.13 mV (at most 300) at fast_3v0_hot temp=-40 vdd=3.0
-  - row reference_tolerance_vbc, met on the schematic: 245.63 mV (at most 300) at fast_3v0_hot iref=220u temp=-40 vdd=3.0; 2 values from 198.26 to 245.63
-  - row reference_tolerance_vce, met on the schematic: 1.4488 V (at most 1.5) at fast_3v0_hot iref=180u vdd=3.6; 2 values from 1.36 to 1.4488
+  - stress fast_3v0_hot vdd=3.6: vce_max_v=1.4175, vbc_max_mv=258.6, clock_base_swing_min_mv=130.03, clock_base_swing_max_mv=134.68
+  - stress fast_3v0_hot temp=-40 vdd=3.0: vce_max_v=1.3543, vbc_max_mv=238.28, clock_base_swing_min_mv=118.16, clock_base_swing_max_mv=120.48
+  - stress fast_3v0_hot iref=180u temp=-40 vdd=3.0: vce_max_v=1.3689, vbc_max_mv=212.76, clock_base_swing_min_mv=109.55, clock_base_swing_max_mv=111.32
+  - stress fast_3v0_hot iref=220u temp=-40 vdd=3.0: vce_max_v=1.3369, vbc_max_mv=263.19, clock_base_swing_min_mv=123.29, clock_base_swing_max_mv=126.06
+  - stress fast_3v0_hot iref=180u vdd=3.6: vce_max_v=1.4526, vbc_max_mv=223.87, clock_base_swing_min_mv=119.76, clock_base_swing_max_mv=123.3
+  - stress fast_3v0_hot iref=220u vdd=3.6: vce_max_v=1.3945, vbc_max_mv=290.61, clock_base_swing_min_mv=137.33, clock_base_swing_max_mv=142.92
+  - stress fast_3v0_hot temp=125 vdd=3.0: vce_max_v=1.2371, vbc_max_mv=248.61, clock_base_swing_min_mv=109.15, clock_base_swing_max_mv=113.86
+  - row vce_max, met on the schematic: 1.4175 V (at most 1.5) at fast_3v0_hot vdd=3.6
+  - row no_saturation, met on the schematic: 238.28 mV (at most 300) at fast_3v0_hot temp=-40 vdd=3.0
+  - row reference_tolerance_vbc, met on the schematic: 263.19 mV (at most 300) at fast_3v0_hot iref=220u temp=-40 vdd=3.0; 2 values from 212.76 to 263.19
+  - row reference_tolerance_vce, met on the schematic: 1.4526 V (at most 1.5) at fast_3v0_hot iref=180u vdd=3.6; 2 values from 1.3945 to 1.4526
+  - row no_saturation_hot, met on the schematic: 248.61 mV (at most 300) at fast_3v0_hot temp=125 vdd=3.0
 - `signoff sim build/crossings/prescaler.toml stress --corner hbt_wcs_rc_bcs_cold -j 1 --out build/crossings/runs/stress_hbt_wcs_rc_bcs_cold`
-  - stress hbt_wcs_rc_bcs_cold vdd=3.6: vce_max_v=1.4645, vbc_max_mv=220.29, clock_base_swing_min_mv=80.64, clock_base_swing_max_mv=83.96
-  - stress hbt_wcs_rc_bcs_cold temp=-40 vdd=3.0: vce_max_v=1.368, vbc_max_mv=210.99, clock_base_swing_min_mv=68.98, clock_base_swing_max_mv=71.66
-  - stress hbt_wcs_rc_bcs_cold iref=180u temp=-40 vdd=3.0: vce_max_v=1.375, vbc_max_mv=187.58, clock_base_swing_min_mv=66.11, clock_base_swing_max_mv=68.71
-  - stress hbt_wcs_rc_bcs_cold iref=220u temp=-40 vdd=3.0: vce_max_v=1.358, vbc_max_mv=233.76, clock_base_swing_min_mv=71.38, clock_base_swing_max_mv=73.95
-  - stress hbt_wcs_rc_bcs_cold iref=180u vdd=3.6: vce_max_v=1.4704, vbc_max_mv=195.8, clock_base_swing_min_mv=76.65, clock_base_swing_max_mv=79.86
-  - stress hbt_wcs_rc_bcs_cold iref=220u vdd=3.6: vce_max_v=1.4573, vbc_max_mv=244.08, clock_base_swing_min_mv=84.28, clock_base_swing_max_mv=87.22
-  - row vce_max, met on the schematic: 1.4645 V (at most 1.5) at hbt_wcs_rc_bcs_cold vdd=3.6
-  - row no_saturation, met on the schematic: 210.99 mV (at most 300) at hbt_wcs_rc_bcs_cold temp=-40 vdd=3.0
-  - row reference_tolerance_vbc, met on the schematic: 233.76 mV (at most 300) at hbt_wcs_rc_bcs_cold iref=220u temp=-40 vdd=3.0; 2 values from 187.58 to 233.76
-  - row reference_tolerance_vce, met on the schematic: 1.4704 V (at most 1.5) at hbt_wcs_rc_bcs_cold iref=180u vdd=3.6; 2 values from 1.4573 to 1.4704
+  - stress hbt_wcs_rc_bcs_cold vdd=3.6: vce_max_v=1.4688, vbc_max_mv=234.2, clock_base_swing_min_mv=110.09, clock_base_swing_max_mv=111.72
+  - stress hbt_wcs_rc_bcs_cold temp=-40 vdd=3.0: vce_max_v=1.3787, vbc_max_mv=226.6, clock_base_swing_min_mv=96.57, clock_base_swing_max_mv=98.1
+  - stress hbt_wcs_rc_bcs_cold iref=180u temp=-40 vdd=3.0: vce_max_v=1.3899, vbc_max_mv=202.14, clock_base_swing_min_mv=88.78, clock_base_swing_max_mv=90.03
+  - stress hbt_wcs_rc_bcs_cold iref=220u temp=-40 vdd=3.0: vce_max_v=1.3651, vbc_max_mv=251.12, clock_base_swing_min_mv=101.86, clock_base_swing_max_mv=103.46
+  - stress hbt_wcs_rc_bcs_cold iref=180u vdd=3.6: vce_max_v=1.4791, vbc_max_mv=244.88, clock_base_swing_min_mv=98.21, clock_base_swing_max_mv=99.77
+  - stress hbt_wcs_rc_bcs_cold iref=220u vdd=3.6: vce_max_v=1.4576, vbc_max_mv=260.64, clock_base_swing_min_mv=119.53, clock_base_swing_max_mv=121.56
+  - stress hbt_wcs_rc_bcs_cold temp=125 vdd=3.0: vce_max_v=1.296, vbc_max_mv=223.61, clock_base_swing_min_mv=84.44, clock_base_swing_max_mv=86.42
+  - row vce_max, met on the schematic: 1.4688 V (at most 1.5) at hbt_wcs_rc_bcs_cold vdd=3.6
+  - row no_saturation, met on the schematic: 226.6 mV (at most 300) at hbt_wcs_rc_bcs_cold temp=-40 vdd=3.0
+  - row reference_tolerance_vbc, met on the schematic: 251.12 mV (at most 300) at hbt_wcs_rc_bcs_cold iref=220u temp=-40 vdd=3.0; 2 values from 202.14 to 251.12
+  - row reference_tolerance_vce, met on the schematic: 1.4791 V (at most 1.5) at hbt_wcs_rc_bcs_cold iref=180u vdd=3.6; 2 values from 1.4576 to 1.4791
+  - row no_saturation_hot, met on the schematic: 223.61 mV (at most 300) at hbt_wcs_rc_bcs_cold temp=125 vdd=3.0
 - `signoff sim build/crossings/prescaler.toml stress --corner hbt_wcs_rc_bcs_hot -j 1 --out build/crossings/runs/stress_hbt_wcs_rc_bcs_hot`
-  - stress hbt_wcs_rc_bcs_hot vdd=3.6: vce_max_v=1.3712, vbc_max_mv=228.43, clock_base_swing_min_mv=92.02, clock_base_swing_max_mv=97.31
-  - stress hbt_wcs_rc_bcs_hot temp=-40 vdd=3.0: vce_max_v=1.368, vbc_max_mv=210.99, clock_base_swing_min_mv=68.98, clock_base_swing_max_mv=71.66
-  - stress hbt_wcs_rc_bcs_hot iref=180u temp=-40 vdd=3.0: vce_max_v=1.375, vbc_max_mv=187.58, clock_base_swing_min_mv=66.11, clock_base_swing_max_mv=68.71
-  - stress hbt_wcs_rc_bcs_hot iref=220u temp=-40 vdd=3.0: vce_max_v=1.358, vbc_max_mv=233.76, clock_base_swing_min_mv=71.38, clock_base_swing_max_mv=73.95
-  - stress hbt_wcs_rc_bcs_hot iref=180u vdd=3.6: vce_max_v=1.4138, vbc_max_mv=190.2, clock_base_swing_min_mv=87.78, clock_base_swing_max_mv=92.76
-  - stress hbt_wcs_rc_bcs_hot iref=220u vdd=3.6: vce_max_v=1.3756, vbc_max_mv=260.97, clock_base_swing_min_mv=96.41, clock_base_swing_max_mv=101.57
-  - row vce_max, met on the schematic: 1.3712 V (at most 1.5) at hbt_wcs_rc_bcs_hot vdd=3.6
-  - row no_saturation, met on the schematic: 210.99 mV (at most 300) at hbt_wcs_rc_bcs_hot temp=-40 vdd=3.0
-  - row reference_tolerance_vbc, met on the schematic: 233.76 mV (at most 300) at hbt_wcs_rc_bcs_hot iref=220u temp=-40 vdd=3.0; 2 values from 187.58 to 233.76
-  - row reference_tolerance_vce, met on the schematic: 1.4138 V (at most 1.5) at hbt_wcs_rc_bcs_hot iref=180u vdd=3.6; 2 values from 1.3756 to 1.4138
+  - stress hbt_wcs_rc_bcs_hot vdd=3.6: vce_max_v=1.4059, vbc_max_mv=234.08, clock_base_swing_min_mv=102.42, clock_base_swing_max_mv=104.85
+  - stress hbt_wcs_rc_bcs_hot temp=-40 vdd=3.0: vce_max_v=1.3787, vbc_max_mv=226.6, clock_base_swing_min_mv=96.57, clock_base_swing_max_mv=98.1
+  - stress hbt_wcs_rc_bcs_hot iref=180u temp=-40 vdd=3.0: vce_max_v=1.3899, vbc_max_mv=202.14, clock_base_swing_min_mv=88.78, clock_base_swing_max_mv=90.03
+  - stress hbt_wcs_rc_bcs_hot iref=220u temp=-40 vdd=3.0: vce_max_v=1.3651, vbc_max_mv=251.12, clock_base_swing_min_mv=101.86, clock_base_swing_max_mv=103.46
+  - stress hbt_wcs_rc_bcs_hot iref=180u vdd=3.6: vce_max_v=1.4189, vbc_max_mv=231.87, clock_base_swing_min_mv=93.33, clock_base_swing_max_mv=95.31
+  - stress hbt_wcs_rc_bcs_hot iref=220u vdd=3.6: vce_max_v=1.3945, vbc_max_mv=268.58, clock_base_swing_min_mv=109.36, clock_base_swing_max_mv=112.01
+  - stress hbt_wcs_rc_bcs_hot temp=125 vdd=3.0: vce_max_v=1.296, vbc_max_mv=223.61, clock_base_swing_min_mv=84.44, clock_base_swing_max_mv=86.42
+  - row vce_max, met on the schematic: 1.4059 V (at most 1.5) at hbt_wcs_rc_bcs_hot vdd=3.6
+  - row no_saturation, met on the schematic: 226.6 mV (at most 300) at hbt_wcs_rc_bcs_hot temp=-40 vdd=3.0
+  - row reference_tolerance_vbc, met on the schematic: 251.12 mV (at most 300) at hbt_wcs_rc_bcs_hot iref=220u temp=-40 vdd=3.0; 2 values from 202.14 to 251.12
+  - row reference_tolerance_vce, met on the schematic: 1.4189 V (at most 1.5) at hbt_wcs_rc_bcs_hot iref=180u vdd=3.6; 2 values from 1.3945 to 1.4189
+  - row no_saturation_hot, met on the schematic: 223.61 mV (at most 300) at hbt_wcs_rc_bcs_hot temp=125 vdd=3.0
 - `signoff sim build/crossings/prescaler.toml stress --corner hbt_bcs_rc_wcs_cold -j 1 --out build/crossings/runs/stress_hbt_bcs_rc_wcs_cold`
-  - stress hbt_bcs_rc_wcs_cold vdd=3.6: vce_max_v=1.3956, vbc_max_mv=282.78, clock_base_swing_min_mv=90.65, clock_base_swing_max_mv=93.3
-  - stress hbt_bcs_rc_wcs_cold temp=-40 vdd=3.0: vce_max_v=1.3097, vbc_max_mv=273.46, clock_base_swing_min_mv=75.94, clock_base_swing_max_mv=78.52
-  - stress hbt_bcs_rc_wcs_cold iref=180u temp=-40 vdd=3.0: vce_max_v=1.3254, vbc_max_mv=244.92, clock_base_swing_min_mv=73.51, clock_base_swing_max_mv=75.92
-  - stress hbt_bcs_rc_wcs_cold iref=220u temp=-40 vdd=3.0: vce_max_v=1.2913, vbc_max_mv=301.64, clock_base_swing_min_mv=78.77, clock_base_swing_max_mv=81.29
-  - stress hbt_bcs_rc_wcs_cold iref=180u vdd=3.6: vce_max_v=1.4092, vbc_max_mv=253.75, clock_base_swing_min_mv=87.11, clock_base_swing_max_mv=89.85
-  - stress hbt_bcs_rc_wcs_cold iref=220u vdd=3.6: vce_max_v=1.3798, vbc_max_mv=311.78, clock_base_swing_min_mv=93.77, clock_base_swing_max_mv=96.56
-  - row vce_max, met on the schematic: 1.3956 V (at most 1.5) at hbt_bcs_rc_wcs_cold vdd=3.6
-  - row no_saturation, met on the schematic: 273.46 mV (at most 300) at hbt_bcs_rc_wcs_cold temp=-40 vdd=3.0
-  - row reference_tolerance_vbc, missed on the schematic: 301.64 mV (at most 300) at hbt_bcs_rc_wcs_cold iref=220u temp=-40 vdd=3.0; 2 values from 244.92 to 301.64, 1 outside
-  - row reference_tolerance_vce, met on the schematic: 1.4092 V (at most 1.5) at hbt_bcs_rc_wcs_cold iref=180u vdd=3.6; 2 values from 1.3798 to 1.4092
+  - stress hbt_bcs_rc_wcs_cold vdd=3.6: vce_max_v=1.412, vbc_max_mv=300.78, clock_base_swing_min_mv=133.88, clock_base_swing_max_mv=137.17
+  - stress hbt_bcs_rc_wcs_cold temp=-40 vdd=3.0: vce_max_v=1.3172, vbc_max_mv=290.8, clock_base_swing_min_mv=111.35, clock_base_swing_max_mv=114.83
+  - stress hbt_bcs_rc_wcs_cold iref=180u temp=-40 vdd=3.0: vce_max_v=1.3383, vbc_max_mv=261.49, clock_base_swing_min_mv=107.87, clock_base_swing_max_mv=111.48
+  - stress hbt_bcs_rc_wcs_cold iref=220u temp=-40 vdd=3.0: vce_max_v=1.3909, vbc_max_mv=332, clock_base_swing_min_mv=113.6, clock_base_swing_max_mv=117.4
+  - stress hbt_bcs_rc_wcs_cold iref=180u vdd=3.6: vce_max_v=1.4337, vbc_max_mv=270.1, clock_base_swing_min_mv=127.18, clock_base_swing_max_mv=130.12
+  - stress hbt_bcs_rc_wcs_cold iref=220u vdd=3.6: vce_max_v=1.3939, vbc_max_mv=330.65, clock_base_swing_min_mv=138.24, clock_base_swing_max_mv=142.03
+  - stress hbt_bcs_rc_wcs_cold temp=125 vdd=3.0: vce_max_v=1.2452, vbc_max_mv=311.02, clock_base_swing_min_mv=98.94, clock_base_swing_max_mv=103.65
+  - row vce_max, met on the schematic: 1.412 V (at most 1.5) at hbt_bcs_rc_wcs_cold vdd=3.6
+  - row no_saturation, met on the schematic: 290.8 mV (at most 300) at hbt_bcs_rc_wcs_cold temp=-40 vdd=3.0
+  - row reference_tolerance_vbc, missed on the schematic: 332 mV (at most 300) at hbt_bcs_rc_wcs_cold iref=220u temp=-40 vdd=3.0; 2 values from 261.49 to 332, 1 outside
+  - row reference_tolerance_vce, met on the schematic: 1.4337 V (at most 1.5) at hbt_bcs_rc_wcs_cold iref=180u vdd=3.6; 2 values from 1.3939 to 1.4337
+  - row no_saturation_hot, missed on the schematic: 311.02 mV (at most 300) at hbt_bcs_rc_wcs_cold temp=125 vdd=3.0
 - `signoff sim build/crossings/prescaler.toml stress --corner hbt_bcs_rc_wcs_hot -j 1 --out build/crossings/runs/stress_hbt_bcs_rc_wcs_hot`
-  - stress hbt_bcs_rc_wcs_hot vdd=3.6: vce_max_v=1.3345, vbc_max_mv=353.19, clock_base_swing_min_mv=109.19, clock_base_swing_max_mv=111.8
-  - stress hbt_bcs_rc_wcs_hot temp=-40 vdd=3.0: vce_max_v=1.3097, vbc_max_mv=273.46, clock_base_swing_min_mv=75.94, clock_base_swing_max_mv=78.52
-  - stress hbt_bcs_rc_wcs_hot iref=180u temp=-40 vdd=3.0: vce_max_v=1.3254, vbc_max_mv=244.92, clock_base_swing_min_mv=73.51, clock_base_swing_max_mv=75.92
-  - stress hbt_bcs_rc_wcs_hot iref=220u temp=-40 vdd=3.0: vce_max_v=1.2913, vbc_max_mv=301.64, clock_base_swing_min_mv=78.77, clock_base_swing_max_mv=81.29
-  - stress hbt_bcs_rc_wcs_hot iref=180u vdd=3.6: vce_max_v=1.3682, vbc_max_mv=290.31, clock_base_swing_min_mv=102.5, clock_base_swing_max_mv=105.3
-  - stress hbt_bcs_rc_wcs_hot iref=220u vdd=3.6: vce_max_v=1.3219, vbc_max_mv=416.31, clock_base_swing_min_mv=115.24, clock_base_swing_max_mv=117.62
-  - row vce_max, met on the schematic: 1.3345 V (at most 1.5) at hbt_bcs_rc_wcs_hot vdd=3.6
-  - row no_saturation, met on the schematic: 273.46 mV (at most 300) at hbt_bcs_rc_wcs_hot temp=-40 vdd=3.0
-  - row reference_tolerance_vbc, missed on the schematic: 301.64 mV (at most 300) at hbt_bcs_rc_wcs_hot iref=220u temp=-40 vdd=3.0; 2 values from 244.92 to 301.64, 1 outside
-  - row reference_tolerance_vce, met on the schematic: 1.3682 V (at most 1.5) at hbt_bcs_rc_wcs_hot iref=180u vdd=3.6; 2 values from 1.3219 to 1.3682
+  - stress hbt_bcs_rc_wcs_hot vdd=3.6: vce_max_v=1.3741, vbc_max_mv=325.49, clock_base_swing_min_mv=122.18, clock_base_swing_max_mv=128
+  - stress hbt_bcs_rc_wcs_hot temp=-40 vdd=3.0: vce_max_v=1.3172, vbc_max_mv=290.8, clock_base_swing_min_mv=111.35, clock_base_swing_max_mv=114.83
+  - stress hbt_bcs_rc_wcs_hot iref=180u temp=-40 vdd=3.0: vce_max_v=1.3383, vbc_max_mv=261.49, clock_base_swing_min_mv=107.87, clock_base_swing_max_mv=111.48
+  - stress hbt_bcs_rc_wcs_hot iref=220u temp=-40 vdd=3.0: vce_max_v=1.3909, vbc_max_mv=332, clock_base_swing_min_mv=113.6, clock_base_swing_max_mv=117.4
+  - stress hbt_bcs_rc_wcs_hot iref=180u vdd=3.6: vce_max_v=1.4022, vbc_max_mv=289.8, clock_base_swing_min_mv=116.75, clock_base_swing_max_mv=121.92
+  - stress hbt_bcs_rc_wcs_hot iref=220u vdd=3.6: vce_max_v=1.3563, vbc_max_mv=359.75, clock_base_swing_min_mv=126.42, clock_base_swing_max_mv=132.54
+  - stress hbt_bcs_rc_wcs_hot temp=125 vdd=3.0: vce_max_v=1.2452, vbc_max_mv=311.02, clock_base_swing_min_mv=98.94, clock_base_swing_max_mv=103.65
+  - row vce_max, met on the schematic: 1.3741 V (at most 1.5) at hbt_bcs_rc_wcs_hot vdd=3.6
+  - row no_saturation, met on the schematic: 290.8 mV (at most 300) at hbt_bcs_rc_wcs_hot temp=-40 vdd=3.0
+  - row reference_tolerance_vbc, missed on the schematic: 332 mV (at most 300) at hbt_bcs_rc_wcs_hot iref=220u temp=-40 vdd=3.0; 2 values from 261.49 to 332, 1 outside
+  - row reference_tolerance_vce, met on the schematic: 1.4022 V (at most 1.5) at hbt_bcs_rc_wcs_hot iref=180u vdd=3.6; 2 values from 1.3563 to 1.4022
+  - row no_saturation_hot, missed on the schematic: 311.02 mV (at most 300) at hbt_bcs_rc_wcs_hot temp=125 vdd=3.0

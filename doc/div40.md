@@ -13,5 +13,5 @@ limits, on the drawn core's extraction with the two-stage limiter (schematic lim
 | fast_hot | 0.0732 % | 49.632 % | 220.19 mV | 10 | 149.34 mW |
 
 At the slow corners the ring does not follow a 40 GHz clock: 9 and 6 output periods in a window
-that holds 10 at one sixth of the input. The two runs took 75 s of CPU in all. Like the stretch
+that holds 10 at one sixth of the input. The four runs took 75 s of CPU in all. Like the stretch
 row, these figures gate nothing.

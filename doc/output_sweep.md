@@ -13,23 +13,23 @@ extraction and the post script, with two commands running at a time on a shared 
 
 | f_in (GHz) | period error (%) | duty cycle (%) | output (mV) | input at the pins (mV) | run time (s) | result | model output (mV) | model against transistors (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 0.004 | 49.967 | 258.35 | 98.95 | 15 | divides by 6 | 250.7 | -0.26 |
-| 8 | 0.0022 | 49.94 | 251.25 | 98.34 | 14 | divides by 6 | 240.6 | -0.38 |
-| 12 | 0.0017 | 49.916 | 247.24 | 97.23 | 14 | divides by 6 | 234.3 | -0.47 |
-| 16 | 0.0033 | 49.896 | 245.03 | 95.67 | 14 | divides by 6 | 230.5 | -0.53 |
-| 20 | 0.0106 | 49.873 | 242.66 | 93.63 | 14 | divides by 6 | 227.9 | -0.55 |
-| 24 | 0.0201 | 49.841 | 241.71 | 91.65 | 14 | divides by 6 | 226.1 | -0.58 |
-| 28 | 0.0319 | 49.803 | 240.54 | 89.36 | 14 | divides by 6 | 224.7 | -0.59 |
-| 30 | 0.0386 | 49.782 | 239.8 | 88.19 | 14 | divides by 6 | 224.2 | -0.58 |
-| 32 | 0.0458 | 49.759 | 238.95 | 87.07 | 12 | divides by 6 | 223.7 | -0.57 |
+| 4 | 0.0064 | 49.967 | 241.05 | 98.96 | 17 | divides by 6 | 234.9 | -0.22 |
+| 8 | 0.0012 | 49.934 | 235.98 | 98.4 | 17 | divides by 6 | 226.5 | -0.36 |
+| 12 | 0.0015 | 49.906 | 233.07 | 97.48 | 16 | divides by 6 | 221.3 | -0.45 |
+| 16 | 0.0057 | 49.884 | 231.57 | 96.05 | 16 | divides by 6 | 218.1 | -0.52 |
+| 20 | 0.0139 | 49.86 | 230.47 | 94.08 | 16 | divides by 6 | 216 | -0.56 |
+| 24 | 0.0246 | 49.837 | 229.45 | 92.16 | 16 | divides by 6 | 214.5 | -0.59 |
+| 28 | 0.038 | 49.812 | 228.1 | 89.81 | 15 | divides by 6 | 213.4 | -0.58 |
+| 30 | 0.0453 | 49.797 | 227.29 | 88.59 | 15 | divides by 6 | 212.9 | -0.57 |
+| 32 | 0.0543 | 49.776 | 226.56 | 87.43 | 15 | divides by 6 | 212.5 | -0.56 |
 
 ## Model
 
 The model's output amplitude comes from one run of the model_curve bench at tt in the same copy
-(`signoff sim signoff/prescaler.toml model_curve --corner tt -j 1 --out build/signoff/model_curve`, 121 s), whose parameters are taken from the block benches on the
+(`signoff sim signoff/prescaler.toml model_curve --corner tt -j 1 --out build/signoff/model_curve`, 104 s), whose parameters are taken from the block benches on the
 same drawn core, and is read from that run's model_curve.csv at the same 100 mV in.
 
-The largest difference is -0.59 dB at 28 GHz, within the 1 dB held for this comparison.
+The largest difference is -0.59 dB at 24 GHz, within the 1 dB held for this comparison.
 
 ## Misses
 

@@ -10,14 +10,14 @@ extraction, and the model takes its parameters from the block benches on that sa
 
 | core | f_in (GHz) | transistors (mV) | model (mV) | difference (dB) | core free-running (GHz) | steering factor | command |
 |---|---|---|---|---|---|---|---|
-| extracted | 24 | 7.551 | 7.171 | 0.45 | 4.854 | 1.908 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_extracted` |
-| extracted | 30 | 2.231 | 1.649 | 2.62 | 4.854 | 1.908 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_extracted` |
-| schematic | 24 | 14.926 | 13.364 | 0.96 | 7.303 | 1.732 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_schematic --schematic` |
-| schematic | 30 | 12.341 | 11.049 | 0.96 | 7.303 | 1.732 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_schematic --schematic` |
+| extracted | 24 | 2.239 | 2.065 | 0.70 | 4.863 | 1.928 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_extracted` |
+| extracted | 30 | 0.740 | 0.459 | 4.16 | 4.863 | 1.928 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_extracted` |
+| schematic | 24 | 3.982 | 3.782 | 0.45 | 7.330 | 1.713 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_schematic --schematic` |
+| schematic | 30 | 3.704 | 3.127 | 1.47 | 7.330 | 1.713 | `signoff sim signoff/prescaler.toml model --corner tt -j 1 --out build/signoff/sensitivity_schematic --schematic` |
 
 The model's curve in doc/data/model_curve.csv comes from the extracted run, with its
 output amplitude at 100 mV in. In that run the model gives chirp_slips = 0 and
-sens30_mv = 1.649. One whole sensitivity point of the model (a bisection at 24 GHz)
-took 1.80 s of CPU time against 11.3 s for one
-transistor run, so a model point costs 0.16 of one transistor run.
-The whole extracted run took 454 s of CPU time and 178 s of wall time.
+sens30_mv = 0.459. One whole sensitivity point of the model (a bisection at 24 GHz)
+took 1.59 s of CPU time against 12.6 s for one
+transistor run, so a model point costs 0.13 of one transistor run.
+The whole extracted run took 459 s of CPU time and 136 s of wall time.

@@ -5,46 +5,46 @@ every wiring capacitor multiplied by k, so k = 1 is the extraction itself and k 
 the latches' inner nodes included. Only the rows that depend on the core's speed are run, without
 mismatch samples.
 
-| row | corner | k = 1 | k = 1.5 | k = 2 | limit |
-|---|---|---|---|---|---|
-| function_tt | tt | 0.0201 | 0.0243 | 0.0302 | 5 % |
-| div24_100mv | tt | 0.0201 | 0.0243 | 0.0302 | 5 % |
-| div24_100mv | slow_cold | 0.0361 | 0.0422 | 0.0521 | 5 % |
-| div24_100mv | slow_hot | 0.0407 | 0.0499 | 100 (missed) | 5 % |
-| div24_100mv | fast_hot | 0.0114 | 0.0139 | 0.0169 | 5 % |
-| div24_duty | tt | 49.841 | 49.77 | 49.695 | 45 to 55 % |
-| div24_duty | slow_cold | 49.826 | 49.729 | 49.613 | 45 to 55 % |
-| div24_duty | slow_hot | 49.759 | 49.634 | 44.544 (missed) | 45 to 55 % |
-| div24_duty | fast_hot | 49.776 | 49.701 | 49.626 | 45 to 55 % |
-| div24_vout | tt | 241.71 | 241.37 | 240.99 | 150 mV |
-| div24_vout | slow_cold | 226.25 | 226.22 | 226.27 | 150 mV |
-| div24_vout | slow_hot | 215.8 | 215.13 | 215.59 | 150 mV |
-| div24_vout | fast_hot | 236.85 | 236.5 | 236.06 | 150 mV |
-| div24_40mv | tt | 0.0227 | 0.0268 | 0.0318 | 5 % |
-| div24_40mv | slow_cold | 0.0383 | 0.0446 | 0.0529 | 5 % |
-| div24_40mv | slow_hot | 0.0415 | 0.0417 | 100 (missed) | 5 % |
-| div24_40mv | fast_hot | 0.0129 | 0.0151 | 0.0173 | 5 % |
-| div24_700mv | tt | 0.0222 | 0.0274 | 0.0342 | 5 % |
-| div24_700mv | slow_cold | 0.0387 | 0.0464 | 0.0576 | 5 % |
-| div24_700mv | slow_hot | 0.0437 | 0.0555 | 0.0774 | 5 % |
-| div24_700mv | fast_hot | 0.0131 | 0.0164 | 0.0204 | 5 % |
-| div30_100mv | tt | 0.0386 | 0.0487 | 0.0621 | 5 % |
-| div30_100mv | slow_cold | 0.0623 | 0.0788 | 100 (missed) | 5 % |
-| div30_100mv | slow_hot | 0.0766 | 100 (missed) | 100 (missed) | 5 % |
-| div30_100mv | fast_hot | 0.026 | 0.0321 | 0.039 | 5 % |
-| start_8_states | tt | 9.21 | 11.29 | 11.36 | 24 input cycles |
-| start_8_states | slow_cold | 12.4 | 12.49 | 15.48 | 24 input cycles |
-| start_8_states | slow_hot | 12.55 | 15.56 | 92 (missed) | 24 input cycles |
-| start_8_states | fast_hot | 9.16 | 9.23 | 11.31 | 24 input cycles |
-| power | tt | 111.167 | 111.188 | 111.199 | 125 mW |
-| core_free_running | tt | 4.85387 | 4.15281 | 3.62775 (missed) | 3.8 GHz |
-| core_free_running | slow_cold | 4.3634 | 3.73825 (missed) | 3.26834 (missed) | 3.8 GHz |
-| core_free_running | slow_hot | 4.06544 | 3.54735 (missed) | 3.14628 (missed) | 3.8 GHz |
-| core_free_running | fast_hot | 5.54859 | 4.73911 | 4.13712 | 3.8 GHz |
-| start_core_settle | tt | 6.02 | 6.09 | 6.16 | 12 input cycles |
-| start_core_settle | slow_cold | 6.06 | 6.15 | 6.22 | 12 input cycles |
-| start_core_settle | slow_hot | 6.19 | 6.27 | 92 (missed) | 12 input cycles |
-| start_core_settle | fast_hot | 5.99 | 6.06 | 6.12 | 12 input cycles |
+| row | corner | k = 2 | limit |
+|---|---|---|---|
+| function_tt | tt | 0.0388 | 5 % |
+| div24_100mv | tt | 0.0388 | 5 % |
+| div24_100mv | slow_cold | 0.0712 | 5 % |
+| div24_100mv | slow_hot | 0.1332 | 5 % |
+| div24_100mv | fast_hot | 0.0206 | 5 % |
+| div24_duty | tt | 49.718 | 45 to 55 % |
+| div24_duty | slow_cold | 49.603 | 45 to 55 % |
+| div24_duty | slow_hot | 48.478 | 45 to 55 % |
+| div24_duty | fast_hot | 49.666 | 45 to 55 % |
+| div24_vout | tt | 228.32 | 150 mV |
+| div24_vout | slow_cold | 215.22 | 150 mV |
+| div24_vout | slow_hot | 206.75 | 150 mV |
+| div24_vout | fast_hot | 224.16 | 150 mV |
+| div24_40mv | tt | 0.0346 | 5 % |
+| div24_40mv | slow_cold | 0.0654 | 5 % |
+| div24_40mv | slow_hot | 100 (missed) | 5 % |
+| div24_40mv | fast_hot | 0.0179 | 5 % |
+| div24_700mv | tt | 0.0399 | 5 % |
+| div24_700mv | slow_cold | 0.0728 | 5 % |
+| div24_700mv | slow_hot | 0.1408 | 5 % |
+| div24_700mv | fast_hot | 0.0222 | 5 % |
+| div30_100mv | tt | 0.0819 | 5 % |
+| div30_100mv | slow_cold | 100 (missed) | 5 % |
+| div30_100mv | slow_hot | 100 (missed) | 5 % |
+| div30_100mv | fast_hot | 0.0477 | 5 % |
+| start_8_states | tt | 11.55 | 24 input cycles |
+| start_8_states | slow_cold | 15.72 | 24 input cycles |
+| start_8_states | slow_hot | 92 (missed) | 24 input cycles |
+| start_8_states | fast_hot | 11.47 | 24 input cycles |
+| power | tt | 117.032 | 125 mW |
+| core_free_running | tt | 3.63222 (missed) | 3.8 GHz |
+| core_free_running | slow_cold | 3.27325 (missed) | 3.8 GHz |
+| core_free_running | slow_hot | 3.14891 (missed) | 3.8 GHz |
+| core_free_running | fast_hot | 4.13997 | 3.8 GHz |
+| start_core_settle | tt | 6.35 | 12 input cycles |
+| start_core_settle | slow_cold | 6.45 | 12 input cycles |
+| start_core_settle | slow_hot | 92 (missed) | 12 input cycles |
+| start_core_settle | fast_hot | 6.28 | 12 input cycles |
 
 Each figure is the worst value the row saw at that corner, over its `at` settings.
 Command per bench and corner, run in build/wireload/kK/: `signoff sim signoff/prescaler.toml BENCH --corner CORNER -j 1 --samples 0`.
