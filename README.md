@@ -15,33 +15,46 @@ The divider is synchronous and static. Three master-slave ECL flip-flops of npn1
 
 ## Results
 
-Every figure below comes from `signoff run signoff/prescaler.toml` in the CI run of commit 8b6faba, on a clean clone. The divider core is its drawn layout's C-only extraction (tagged extracted); the limiter, output buffer and bias are schematics with estimated wire loads. signoff words every row of this configuration "met on the schematic", because three of its four cells are schematics; the netlist it simulates for the core is the Magic extraction. The worst value over the four corners of the locked limits is given: tt (3.3 V, 27 C), slow_cold (wcs, 3.0 V, -40 C), slow_hot (wcs, 3.0 V, 125 C) and fast_hot (bcs, 3.6 V, 125 C).
+Every figure below comes from `signoff run signoff/prescaler.toml` in the clean-clone CI run of commit 1d4971d, which ended in SIGNOFF OPEN, with reference_tolerance_vbc and model_agreement_30 unmet and listed in signoff/pending (signoff/core.toml ended in SIGNOFF PASS). The divider core is its drawn layout's C-only extraction (tagged extracted); the limiter, output buffer and bias are schematics with estimated wire loads. signoff words every row of this configuration "met on the schematic", because three of its four cells are schematics; the netlist it simulates for the core is the Magic extraction. The worst value over the four corners of the locked limits is given: tt (3.3 V, 27 C), slow_cold (wcs, 3.0 V, -40 C), slow_hot (wcs, 3.0 V, 125 C) and fast_hot (bcs, 3.6 V, 125 C).
 
-| row | limit | worst, extracted core | where |
-|---|---|---|---|
-| function_tt, period error at 24 GHz, 100 mV | at most 5 % | 0.0201 % | tt |
-| div24_100mv | at most 5 % | 0.0407 % | slow_hot |
-| div24_duty | 45 to 55 % | 49.76 % | slow_hot |
-| div24_vout | at least 150 mV | 215.8 mV | slow_hot |
-| div24_40mv | at most 5 % | 0.0415 % | slow_hot |
-| div24_40mv_mismatch, 20 samples per corner | at most 5 % | 100 % on sample 3 (divides by 7); the other 79 samples 0.0457 % at worst | slow_hot, unmet |
-| div24_700mv | at most 5 % | 0.0437 % | slow_hot |
-| div30_100mv | at most 5 % | 0.0766 % | slow_hot |
-| start_8_states | at most 24 input cycles | 12.55 cycles | slow_hot |
-| vce_max at 3.6 V | at most 1.5 V | 1.4349 V | slow_cold |
-| no_saturation at 3.0 V, -40 C | at most 300 mV | 263.1 mV | slow_cold |
-| power at 3.3 V, 27 C | at most 125 mW | 111.2 mW | tt |
-| bias_stability | at least 60 deg | 71.3 deg | fast_hot |
-| model_agreement, model against transistors at 24 GHz | at most 3 dB | 1.344 dB (model 6.464 mV, transistors 7.546 mV) | tt |
-| model_chirp, 22 to 26 GHz at 100 mV | 0 slips | 0 slips (model) | tt |
+| row | limit | worst, extracted core |
+|---|---|---|
+| function_tt, period error at 24 GHz, 100 mV | at most 5 % | 0.0246 % (tt) |
+| div24_100mv | at most 5 % | 0.0538 % at slow_hot (at most 5 %) |
+| div24_duty | 45 to 55 % | 49.774 % at fast_hot (45 to 55 %) |
+| div24_vout | at least 150 mV | 208.37 mV at slow_hot (at least 150 mV) |
+| div24_40mv | at most 5 % | 0.0497 % at slow_hot (at most 5 %) |
+| div24_40mv_mismatch, 20 samples per corner | at most 5 % | 0.0618 % at slow_hot, sample 5; all 80 samples divide (at most 5 %) |
+| div24_700mv | at most 5 % | 0.0572 % at slow_hot (at most 5 %) |
+| div30_100mv | at most 5 % | 0.1083 % at slow_hot (at most 5 %) |
+| start_8_states | at most 24 input cycles | 15.74 input cycles at slow_hot (at most 24) |
+| vce_max at 3.6 V | at most 1.5 V | 1.4389 V at slow_cold (at most 1.5 V) |
+| no_saturation at 3.0 V, -40 C | at most 300 mV | 277.29 mV at slow_cold (at most 300 mV) |
+| power at 3.3 V, 27 C | at most 125 mW | 116.963 mW |
+| bias_stability | at least 60 deg | 71.38 deg at fast_hot (at least 60 deg) |
+| model_agreement, model against transistors at 24 GHz | at most 3 dB | 0.704 dB |
+| model_chirp, 22 to 26 GHz at 100 mV | 0 slips | 0 slips |
+| div40_200mv (stretch, tt) | at most 5 % | 0.106 % at tt |
+| div24_15mv (stretch, tt) | at most 5 % | 0.0231 % at tt |
 
-The drawn core alone is signed off by `signoff run signoff/core.toml` (kind analog): drc and lvs pass, and core_div24 (24 GHz at 100 mV differential on the core's clock inputs through 100 ohm per side) gives 0.0038 % at worst (fast_hot; 0.0017 to 0.0038 % over the four corners). The core measures 106.3 um by 117.0 um (12433 um2) against a 120 um by 120 um budget, and its extraction carries 576 fF of wiring.
+Project rows of the same run:
 
-Project rows: bias_devices_vce 1.384 V at fast_hot (at most 1.5 V), core_free_running 4.07 GHz at slow_hot (at least 3.8 GHz), start_core_settle (the ring's own correction) 6.19 input cycles at slow_hot (at most 12), reference_tolerance_vbc (220 uA, 3.0 V, -40 C) 293.3 mV at slow_cold (at most 300 mV) and reference_tolerance_vce (180 uA, 3.6 V) 1.4488 V at fast_hot (at most 1.5 V), and model_sens30, the model's minimum input amplitude at 30 GHz, 23.2 mV at slow_hot (at most 100 mV; model).
+| row | limit | worst |
+|---|---|---|
+| clock_min_40mv, smallest clock per side at the six clock-pair bases, 40 mV in | at least 50 mV | 55.34 mV at slow_hot |
+| clock_max_700mv, largest clock per side there, 700 mV in | at most 150 mV | 136.03 mV at fast_hot |
+| no_saturation_hot, forward VBC at 3.0 V, 125 C | at most 300 mV | 287.88 mV at slow_hot (at most 300 mV) |
+| reference_tolerance_vbc, forward VBC at 3.0 V, -40 C, 180 and 220 uA | at most 300 mV | 318.2 mV at slow_cold, 220 uA, not met, in signoff/pending |
+| reference_tolerance_vce, VCE at 3.6 V, 180 and 220 uA | at most 1.5 V | 1.4546 V at slow_cold, 180 uA |
+| start_core_settle, the core's own output from the 8 states | at most 12 input cycles | 6.46 input cycles at slow_hot (at most 12) |
+| core_free_running, no clock | at least 3.8 GHz | 4.070 GHz at slow_hot (5.554 GHz at fast_hot) |
+| bias_devices_vce, bias block at 3.6 V (schematic) | at most 1.5 V | 1.380 V at fast_hot (at most 1.5 V) |
+| model_sens30, the model's minimum input at 30 GHz (model) | at most 100 mV | 11.049 mV (slow_hot) |
+| model_agreement_30, model against transistors at 30 GHz, tt | at most 3 dB | 4.16 dB, not met, in signoff/pending |
 
-Planted faults, all caught in that CI run: majority_removed patches latch_fix.spice and the layout script, rebuilds the layout and fails start_8_states by value (92 input cycles at every corner); latch_load_slip draws the plain latches' loads at twice their length, which the layout script takes from latch.spice, and fails div30_100mv (100 % at slow_hot) and, as a second entry, model_sens30 (140.4 mV at slow_hot, so the model sees the slip); clock_branch_wrong_phase puts xs2's clock pair on the master's phase in the layout script and fails lvs.
+The drawn core alone is signed off by `signoff run signoff/core.toml` (kind analog): drc and lvs pass (122 devices, 8 ports), pex gives 579 fF of wiring, and core_div24 (24 GHz at 100 mV differential on the core's clock inputs through 100 ohm per side) gives 0.004 % at worst (fast_hot; 0.0017 to 0.004 % over the four corners). The core measures 106.3 um by 117.0 um (12433 um2) against a 120 um by 120 um budget. It ended in SIGNOFF PASS.
 
-The stretch rows were printed at tt in that CI run: div40_200mv 0.0817 % and div24_15mv 0.0254 %.
+Planted faults in that run: majority_removed patches latch_fix.spice and the layout script, rebuilds the layout and fails start_8_states by value (92 input cycles at every corner); latch_load_slip draws the plain latches' loads at three times their length and fails div30_100mv (100 % at slow_cold and slow_hot) and, as a second entry, model_sens30 (the model divides at no amplitude up to 1400 mV at every corner, so the model sees the slip); clock_branch_wrong_phase puts xs2's clock pair on the master's phase in the layout script and fails lvs.
 
 ## Recorded runs
 
@@ -49,21 +62,22 @@ These run outside CI, and their results are committed with their generators.
 
 | run | command | record | result |
 |---|---|---|---|
-| crossings of the specification's ranges | `make crossings` | doc/crossings.md | every block bench ran; reference_tolerance_vbc misses by 1.6 mV (301.6 mV) with bcs bipolars against wcs resistors |
-| VCE and forward VBC at 4, 8 and 16 GHz, 700 mV | `make stress-sweep` | doc/stress_sweep.md | within 1.5 V and 300 mV everywhere it ran (1.459 V, 280.9 mV at worst); fast_hot at 4 GHz did not converge |
-| the drawn core's wiring scaled by 1, 1.5 and 2 | `make wireload` | doc/wireload.md | every speed row holds at k = 1; at k = 1.5 div30_100mv and core_free_running fail at the slow corners, and at k = 2 ten row and corner pairs fail |
-| division from 4 to 32 GHz at tt, 100 mV, extracted core | `make output-sweep` | doc/output_sweep.md, doc/data/output_sweep.csv | divides by 6 at all nine frequencies, with 0.0458 % period error at worst (32 GHz), duty 49.759 to 49.967 % and 238.95 to 258.35 mV out, the model's output within 0.59 dB of it; 12 to 15 s of wall time per point, two at a time beside one model_curve run |
-| start with 20 mismatch samples at slow_cold | `signoff sim signoff/prescaler.toml start --corner slow_cold --samples 20` | doc/blocks/core.md | pins 11.28 to 12.43 input cycles, core 6.03 to 6.09 |
-| minimum input amplitude at 24 and 30 GHz, schematic and extracted, with the model's curve, tt | `make sensitivity` | doc/sensitivity.md, doc/data/transistor_sensitivity.csv, doc/data/model_curve.csv | transistors 7.551 and 2.231 mV extracted, 14.926 and 12.341 mV schematic; the model within 0.45 and 2.62 dB extracted, 0.96 and 0.96 dB schematic |
-| additive jitter and phase-noise floor at tt | `make noise` | doc/noise.md | 92 fs rms per output edge at 100 mV in, a floor of -151.7 dBc/Hz at 4 GHz; an estimate from .noise at rest points and a transient slope, schematic limiter, latch and bias, extracted core |
+| crossings of the specification's ranges | `make crossings` | doc/crossings.md | every block bench ran; with bcs bipolars against wcs resistors, reference_tolerance_vbc reaches 332 mV and no_saturation_hot 311.02 mV, and at the slow crossings reference_tolerance_vbc gives the row's 318.2 mV |
+| VCE and forward VBC at 4, 8 and 16 GHz, 700 mV | `make stress-sweep` | doc/stress_sweep.md | every point ran with gear integration, within 1.5 V and 300 mV (1.4765 V and 295.78 mV at worst) |
+| the drawn core's wiring doubled | `make wireload K=2` | doc/wireload.md | 8 row and corner pairs fail, all at tt and the slow corners; every row holds at k = 1 |
+| division from 4 to 32 GHz at tt, 100 mV, extracted core | `make output-sweep` | doc/output_sweep.md, doc/data/output_sweep.csv | divides by 6 at all nine frequencies, 0.0543 % period error at worst (32 GHz), duty 49.776 to 49.967 %, 226.56 to 241.05 mV out, the model's output within 0.59 dB of it |
+| division at 40 GHz, 200 mV, every corner | `signoff sim signoff/prescaler.toml div40 --corner tt,slow_cold,slow_hot,fast_hot` | doc/div40.md | divides at tt and fast_hot, not at slow_cold and slow_hot |
+| start with 20 mismatch samples at slow_cold | `signoff sim signoff/prescaler.toml start --corner slow_cold --samples 20` | doc/blocks/core.md | pins 11.28 to 12.43 input cycles, core 6.03 to 6.09, with the one-stage limiter; not rerun |
+| minimum input amplitude at 24 and 30 GHz, schematic and extracted, with the model's curve, tt | `make sensitivity` | doc/sensitivity.md, doc/data/transistor_sensitivity.csv, doc/data/model_curve.csv | transistors 2.239 and 0.740 mV extracted, 3.982 and 3.704 mV schematic; the model 0.70 and 4.16 dB off extracted, 0.45 and 1.47 dB schematic |
+| additive jitter and phase-noise floor at tt | `make noise` | doc/noise.md | 92 fs rms per output edge at 100 mV in, a floor of -151.7 dBc/Hz at 4 GHz; an estimate made with the one-stage limiter, not rerun |
 
-The misses of these runs are listed in signoff/pending.
+These records were made at commit a0a8d40, before the CI run, except the start and noise runs. The misses of these runs are listed in signoff/pending.
 
 The datasheet's plots are drawn from these records alone by tools/datasheet_plots.py (`make datasheet`, or `make datasheet PLOTS=output` for one of them), which runs no simulation and stops on a missing or malformed CSV file: doc/plots/sensitivity.png from the sensitivity record and doc/plots/output.png from the output sweep and the model's curve.
 
 ## Run time
 
-One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The CI run of commit 8b6faba took 1721 s (28 min 41 s) in all on 8 cores, of which `signoff run signoff/prescaler.toml` took 1637 s and `signoff run signoff/core.toml` 66 s. The model bench runs at tt, where it searches the transistors' minimum amplitude at 24 and 30 GHz together (about 14 whole-circuit runs each), and the model_curve bench, the model alone, runs at every corner.
+One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The clean-clone CI run of commit 1d4971d took 802 s (13 min 22 s) of wall time and 97 minutes of CPU time on 8 cores, against the plan's 30 minutes and 200 CPU minutes. Of it, `signoff run signoff/prescaler.toml` took 754 s and 5736 s of CPU, and `signoff run signoff/core.toml` 27 s and 76 s of CPU. The start bench runs its eight forced states as parallel simulations. The model bench runs at tt, where it searches the transistors' minimum amplitude at 24 and 30 GHz together (about 14 whole-circuit runs each), and the model_curve bench, the model alone, runs at every corner and in the latch_load_slip_model fault.
 
 ## Pins
 
@@ -115,7 +129,7 @@ The IP has no synthesised logic: no reset, mode pin or register. Its only logic 
 
 These are budgets of the plan rather than rows of the specification. Each figure names its bench or run, all with the extracted core.
 
-- Supply power at tt is @POWER@ mW (power row, CI run, extracted core) against the plan's 113 mW, which would leave room for a fourth flip-flop under the 125 mW row. The second limiter stage cost more than the clock followers, the first stage's followers and the buffer's tail gave back (doc/failures/power-second-stage.md).
+- Supply power at tt is 116.963 mW (power row, CI run, extracted core) against the plan's 113 mW, which would leave room for a fourth flip-flop under the 125 mW row. The second limiter stage cost more than the clock followers, the first stage's followers and the buffer's tail gave back (doc/failures/power-second-stage.md).
 - The limiter's -3 dB bandwidth is 19.3 GHz at slow_hot against 35 GHz (`signoff sim signoff/prescaler.toml limiter_gain --corner slow_hot -j 1`, extracted core as its load). Its gain to ckp at 24 GHz there is 15.0 dB against 12 dB, and the clock rows at the core's bases are met (doc/blocks/limiter.md).
-- The ring free-runs at @FREE@ GHz at fast_hot (core_free_running in the CI run), above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
+- The ring free-runs at 5.554 GHz at fast_hot (core_free_running in the CI run), above the 5.5 GHz end of its 3.8 to 5.5 GHz window.
 - The core's wiring margin: with the extraction's wiring doubled, div24_40mv, div30_100mv, start_8_states, start_core_settle and core_free_running fail at the slow corners (`make wireload K=2`, doc/wireload.md), and two faster sizings were no better (doc/failures/core-wiring-margin.md).
