@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import make_decks                                                          # noqa: E402
-from netlist import ROOT, levels_above                                     # noqa: E402
+from netlist import ROOT, NetlistError, environment, levels_above                                     # noqa: E402
 from prescaler_meas.chirp import chirp_slips_from_file                     # noqa: E402
 from prescaler_meas.division import judge_division                         # noqa: E402
 from prescaler_meas.edges import transition_times                         # noqa: E402
@@ -63,13 +63,6 @@ TRANSISTOR_RANK, FIRST_RANK, CURVE_RANK = 0, 1, 2
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error",
                    re.IGNORECASE)
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 class Slots:
@@ -582,6 +575,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasurementError, BisectionError) as failure:
+    except (MeasurementError, BisectionError, NetlistError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

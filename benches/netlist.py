@@ -1,5 +1,6 @@
 """Reading and flattening the SPICE netlists that command benches build on."""
 
+import os
 import re
 from pathlib import Path
 
@@ -8,6 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class NetlistError(Exception):
     """A netlist that cannot be read as expected."""
+
+
+def environment(name):
+    """A setting that signoff passes to a command bench, such as SIGNOFF_NETLIST."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise NetlistError(f"{name} is not set")
+    return value
 
 
 def logical_lines(text):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import make_decks                                          # noqa: E402
-from netlist import ROOT, NetlistError, levels_above       # noqa: E402
+from netlist import ROOT, NetlistError, environment, levels_above       # noqa: E402
 from prescaler_meas.post import STATES, start_state, worst_start  # noqa: E402
 from prescaler_meas.waveform import MeasurementError       # noqa: E402
 
@@ -21,13 +21,6 @@ DECK = "start.sp"
 RESULTS = "start.txt"
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error",
                    re.IGNORECASE)
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def run_state(state, folder, cells, stop):

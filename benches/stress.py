@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import make_decks                                            # noqa: E402
-from netlist import ROOT, NetlistError, devices, levels_above, subcircuits  # noqa: E402
+from netlist import ROOT, NetlistError, devices, environment, levels_above, subcircuits  # noqa: E402
 from prescaler_meas.waveform import MeasurementError, read_wrdata          # noqa: E402
 
 FREQUENCY = 24e9
@@ -22,13 +22,6 @@ TOP_LINE = "xdut vcc 0 inp inn outp outn iref prescaler"
 CLOCK_BASES = [f"xdut.xcore.k{index}{side}" for index in (1, 2, 3) for side in "pn"]
 RESULTS = "stress.txt"
 REFERENCE_DEFAULT = make_decks.IREF
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def input_frequency():
