@@ -20,18 +20,18 @@ Every figure below comes from `signoff run signoff/prescaler.toml` in the clean-
 | row | limit | worst, extracted core |
 |---|---|---|
 | function_tt, period error at 24 GHz, 100 mV | at most 5 % | 0.0246 % (tt) |
-| div24_100mv | at most 5 % | 0.0538 % at slow_hot (at most 5 %) |
-| div24_duty | 45 to 55 % | 49.774 % at fast_hot (45 to 55 %) |
-| div24_vout | at least 150 mV | 208.37 mV at slow_hot (at least 150 mV) |
-| div24_40mv | at most 5 % | 0.0497 % at slow_hot (at most 5 %) |
-| div24_40mv_mismatch, 20 samples per corner | at most 5 % | 0.0618 % at slow_hot, sample 5; all 80 samples divide (at most 5 %) |
-| div24_700mv | at most 5 % | 0.0572 % at slow_hot (at most 5 %) |
-| div30_100mv | at most 5 % | 0.1083 % at slow_hot (at most 5 %) |
-| start_8_states | at most 24 input cycles | 15.74 input cycles at slow_hot (at most 24) |
-| vce_max at 3.6 V | at most 1.5 V | 1.4389 V at slow_cold (at most 1.5 V) |
-| no_saturation at 3.0 V, -40 C | at most 300 mV | 277.29 mV at slow_cold (at most 300 mV) |
+| div24_100mv | at most 5 % | 0.0538 % at slow_hot |
+| div24_duty | 45 to 55 % | 49.774 % at fast_hot |
+| div24_vout | at least 150 mV | 208.37 mV at slow_hot |
+| div24_40mv | at most 5 % | 0.0497 % at slow_hot |
+| div24_40mv_mismatch, 20 samples per corner | at most 5 % | 0.0618 % at slow_hot, sample 5; all 80 samples divide |
+| div24_700mv | at most 5 % | 0.0572 % at slow_hot |
+| div30_100mv | at most 5 % | 0.1083 % at slow_hot |
+| start_8_states | at most 24 input cycles | 15.74 input cycles at slow_hot |
+| vce_max at 3.6 V | at most 1.5 V | 1.4389 V at slow_cold |
+| no_saturation at 3.0 V, -40 C | at most 300 mV | 277.29 mV at slow_cold |
 | power at 3.3 V, 27 C | at most 125 mW | 116.963 mW |
-| bias_stability | at least 60 deg | 71.38 deg at fast_hot (at least 60 deg) |
+| bias_stability | at least 60 deg | 71.38 deg at fast_hot |
 | model_agreement, model against transistors at 24 GHz | at most 3 dB | 0.704 dB |
 | model_chirp, 22 to 26 GHz at 100 mV | 0 slips | 0 slips |
 | div40_200mv (stretch, tt) | at most 5 % | 0.106 % at tt |
@@ -43,12 +43,12 @@ Project rows of the same run:
 |---|---|---|
 | clock_min_40mv, smallest clock per side at the six clock-pair bases, 40 mV in | at least 50 mV | 55.34 mV at slow_hot |
 | clock_max_700mv, largest clock per side there, 700 mV in | at most 150 mV | 136.03 mV at fast_hot |
-| no_saturation_hot, forward VBC at 3.0 V, 125 C | at most 300 mV | 287.88 mV at slow_hot (at most 300 mV) |
+| no_saturation_hot, forward VBC at 3.0 V, 125 C | at most 300 mV | 287.88 mV at slow_hot |
 | reference_tolerance_vbc, forward VBC at 3.0 V, -40 C, 180 and 220 uA | at most 300 mV | 318.2 mV at slow_cold, 220 uA, not met, in signoff/pending |
 | reference_tolerance_vce, VCE at 3.6 V, 180 and 220 uA | at most 1.5 V | 1.4546 V at slow_cold, 180 uA |
-| start_core_settle, the core's own output from the 8 states | at most 12 input cycles | 6.46 input cycles at slow_hot (at most 12) |
+| start_core_settle, the core's own output from the 8 states | at most 12 input cycles | 6.46 input cycles at slow_hot |
 | core_free_running, no clock | at least 3.8 GHz | 4.070 GHz at slow_hot (5.554 GHz at fast_hot) |
-| bias_devices_vce, bias block at 3.6 V (schematic) | at most 1.5 V | 1.380 V at fast_hot (at most 1.5 V) |
+| bias_devices_vce, bias block at 3.6 V (schematic) | at most 1.5 V | 1.380 V at fast_hot |
 | model_sens30, the model's minimum input at 30 GHz (model) | at most 100 mV | 11.049 mV (slow_hot) |
 | model_agreement_30, model against transistors at 30 GHz, tt | at most 3 dB | 4.16 dB, not met, in signoff/pending |
 
@@ -77,7 +77,7 @@ The datasheet's plots are drawn from these records alone by tools/datasheet_plot
 
 ## Run time
 
-One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The clean-clone CI run of commit 1d4971d took 802 s (13 min 22 s) of wall time and 97 minutes of CPU time on 8 cores, against the plan's 30 minutes and 200 CPU minutes. Of it, `signoff run signoff/prescaler.toml` took 754 s and 5736 s of CPU, and `signoff run signoff/core.toml` 27 s and 76 s of CPU. The start bench runs its eight forced states as parallel simulations. The model bench runs at tt, where it searches the transistors' minimum amplitude at 24 and 30 GHz together (about 14 whole-circuit runs each), and the model_curve bench, the model alone, runs at every corner and in the latch_load_slip_model fault.
+One div24 run at tt on the extracted core (`signoff sim signoff/prescaler.toml div24 --corner tt -j 1`) takes about 37 s of wall time on one core. The clean-clone CI run of commit 1d4971d took 802 s (13 min 22 s) of wall time and 97 minutes of CPU time on 8 cores, against the plan's 30 minutes and 200 CPU minutes. Of it, `signoff run signoff/prescaler.toml` took 754 s and 5736 s of CPU, and `signoff run signoff/core.toml` 27 s and 76 s of CPU. A second clean-clone run, of commit 4c6e7f5 (the command benches' settings read through one helper, no change to any circuit or bench), printed the same row figures in 908 s of wall time and 110 CPU minutes. The start bench runs its eight forced states as parallel simulations. The model bench runs at tt, where it searches the transistors' minimum amplitude at 24 and 30 GHz together (about 14 whole-circuit runs each), and the model_curve bench, the model alone, runs at every corner and in the latch_load_slip_model fault.
 
 ## Pins
 
