@@ -365,3 +365,9 @@ case, the fix taken into the design and the test or run that now covers it.
        beside it in signoff/prescaler.toml. The /8 and 60 GHz rows are not
        built yet and stand in signoff/pending.
      - .ci/run prints the whole run's CPU time against 200 minutes
+   * - DR42
+     - A supply ramp under 1 us lifts the limiter's input pair above VCE
+       1.5 V briefly, since its bases lag VCC.
+     - serious
+     - The datasheet asks for a ramp of 1 us or longer.
+     - none (no bench ramps VCC)

@@ -69,9 +69,9 @@ These run outside CI, and their results are committed with their generators.
 | division at 40 GHz, 200 mV, every corner | `signoff sim signoff/prescaler.toml div40 --corner tt,slow_cold,slow_hot,fast_hot` | doc/div40.md | divides at tt and fast_hot, not at slow_cold and slow_hot |
 | start with 20 mismatch samples at slow_cold | `signoff sim signoff/prescaler.toml start --corner slow_cold --samples 20` | doc/blocks/core.md | pins 11.28 to 12.43 input cycles, core 6.03 to 6.09, with the one-stage limiter; not rerun |
 | minimum input amplitude at 24 and 30 GHz, schematic and extracted, with the model's curve, tt | `make sensitivity` | doc/sensitivity.md, doc/data/transistor_sensitivity.csv, doc/data/model_curve.csv | transistors 2.239 and 0.740 mV extracted, 3.982 and 3.704 mV schematic; the model 0.70 and 4.16 dB off extracted, 0.45 and 1.47 dB schematic |
-| additive jitter and phase-noise floor at tt | `make noise` | doc/noise.md | 92 fs rms per output edge at 100 mV in, a floor of -151.7 dBc/Hz at 4 GHz; an estimate made with the one-stage limiter, not rerun |
+| additive jitter and phase-noise floor at tt | `make noise` | doc/noise.md | not run on the shipped circuit, so no estimate is given |
 
-These records were made at commit a0a8d40, before the CI run, except the start and noise runs. The misses of these runs are listed in signoff/pending.
+These records were made at commit a0a8d40, before the CI run, except the start run. The misses of these runs are listed in signoff/pending.
 
 The datasheet's plots are drawn from these records alone by tools/datasheet_plots.py (`make datasheet`, or `make datasheet PLOTS=output` for one of them), which runs no simulation and stops on a missing or malformed CSV file: doc/plots/sensitivity.png from the sensitivity record and doc/plots/output.png from the output sweep and the model's curve.
 

@@ -7,7 +7,6 @@ Every figure below is tagged with its view and names the run that made it:
 - **extracted**: the divider core is its drawn layout's C-only extraction; the limiter, output buffer and bias are schematics with their wire-load estimates. Sign-off figures come from `signoff run signoff/prescaler.toml` in the clean-clone CI run of commit 1d4971d (the CI run) and give the worst of the four corners.
 - **schematic**: every block is its schematic with wire-load estimates (`--schematic`), or a block bench on schematics alone.
 - **model**: the real-number model (model/prescaler.sv, doc/model.md), with its parameters from the block benches at the same corner.
-- **estimate**: from .noise and a transient slope (doc/noise.md).
 
 ## Block diagram
 
@@ -55,6 +54,7 @@ The input is a small capacitive load (the cap_cmim and the first pair's bases), 
 | temperature | -40 to 125 C | slow_cold at -40 C, slow_hot and fast_hot at 125 C |
 | process | tt, and ss with wcs bipolars, resistors and caps, ff with bcs | the corners of signoff/prescaler.limits.toml |
 | reference current | 180 to 220 uA, with one miss | reference_tolerance_vce (at 180 uA, 3.6 V) 1.4546 V at slow_cold, 180 uA, and reference_tolerance_vbc (at 220 uA, 3.0 V, -40 C) 318.2 mV at slow_cold, 220 uA against 300 mV, not met (extracted, stress bench, CI run) |
+| supply ramp | 0 to VCC in 1 us or longer | a faster ramp lifts the limiter's input pair above VCE 1.5 V for a few ns after VCC arrives, because its bases lag VCC through vin's divider and the 6 kohm base feeds while its collectors follow VCC at once. No ramp is simulated in the project (the stress benches start from the operating point). |
 
 At 220 uA, 3.0 V and -40 C the clock devices of M2 and M3 are forward biased by up to 318 mV in the first input cycle of a 700 mV input, while the ring leaves its mid-swing start (doc/failures/core-clock-startup-vbc.md). At 200 uA the same run stays at 277.29 mV at slow_cold (at most 300 mV). With bcs bipolars against wcs resistors and caps the same case reaches 332 mV, and forward VBC at 3.0 V, 125 C reaches 311.02 mV (`make crossings`, doc/crossings.md, extracted).
 
@@ -132,15 +132,7 @@ The model's buffer carries its level shift's zero and pole, and stays within 0.5
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so these are estimates from .noise at tt (`make noise`, doc/noise.md): the limiter's and clock follower's noise at the clock-pair bases and a latch's noise referred to its clock pair, divided by the clock's slope at its crossing. The estimate was made with the one-stage limiter and 1.2 mA clock followers and has not been rerun on the two-stage limiter.
-
-| input amplitude | additive jitter per output edge | phase-noise floor at the 4 GHz output |
-|---|---|---|
-| 40 mV | 165 fs rms | -146.7 dBc/Hz |
-| 100 mV | 92 fs rms | -151.7 dBc/Hz |
-| 700 mV | 86 fs rms | -152.3 dBc/Hz |
-
-The estimate leaves out the output buffer's and the bias's noise, flicker noise and its upconversion, and noise that changes over the clock cycle.
+No estimate of the shipped circuit's additive jitter or phase-noise floor has been made. The method, an estimate from .noise and the clock's slope because ngspice has no periodic noise analysis, is described in doc/noise.md (`make noise`).
 
 ## Layout
 

@@ -57,26 +57,11 @@ The model_curve bench (`python3 benches/model.py --curve`, same cells) stops aft
 
 ## Results
 
-From the model bench at tt (`MODEL_PROCESSES=3 signoff sim signoff/prescaler.toml model --corner tt -j 1`) and the model_curve bench at the other corners, on the drawn core's extraction of today's circuit (that of commit 660eff4) with the limiter, buffer and bias schematic. The chirp runs in the model bench alone, so the other corners have no chirp figure. The transistor figures are extracted, the others are model:
-
-| corner | core free-running (GHz) | model free-running (GHz) | core_edge (ps) | steering factor | model minimum at 24 GHz (mV) | sens30_mv | chirp_slips |
-|---|---|---|---|---|---|---|---|
-| tt | 4.854 | 4.840 | 16.80 | 1.908 | 7.171 | 1.649 | 0 |
-| slow_cold | 4.363 | 4.352 | 17.16 | 1.732 | 2.969 | 7.048 | |
-| slow_hot | 4.065 | 4.057 | 26.32 | 1.850 | 1.995 | 36.436 | |
-| fast_hot | 5.549 | 5.531 | 20.61 | 2.357 | 21.688 | 9.295 | |
-
-At tt the transistors divide 24 GHz down to 7.551 mV and 30 GHz down to 2.231 mV, so sens24_error_db is 0.448 dB and sens30_error_db 2.624 dB, both against 3 dB. The model's chirp keeps its edges within 0.068 input periods of the first edge's phase. With the steering fitted on 24 GHz edges instead (commit 660eff4's bench), the errors were 1.22 and 3.65 dB (doc/sensitivity.md).
-
-The model bench took 450 s of CPU time and 182 s of wall time at tt on 3 processes, of which the two transistor searches took 155 and 156 s (14 runs each, 11.1 s per run). One whole model sensitivity point took 2.0 s. The model_curve bench took 123 s of CPU time and 119 s of wall time at tt on one process (the run of tools/output_sweep.py), and 115 s of CPU time at slow_cold on 3 processes.
-
-The model's output amplitude at 100 mV in falls from 250.7 mV at 4 GHz to 223.7 mV at 32 GHz, against 258.4 to 239.0 mV for the transistors, and stays within 0.59 dB of them from 4 to 32 GHz (doc/output_sweep.md, tt, extracted core).
-
-With the latch loads drawn at twice their length (tests/faults/latch_load_slip.patch, applied to a copy and rebuilt with make layout), model_curve prints sens30_mv = 188.35 mV at slow_hot and fails model_sens30 by value there, which catches the latch_load_slip_model fault. At tt that core no longer free-runs, the bench keeps the DC steering slope, and the model divides 30 GHz down to 30.65 mV. The transistors agree at both corners: div30 on the same copy divides at tt (0.0387 %) and fails at slow_hot (100 %). The fault's model_curve runs took 150 s of CPU time at tt and 124 s at slow_hot.
+The model's figures for the shipped circuit, with the two-stage limiter and the 0.8 and 1.25 mA clock followers, come from the CI run of commit 1d4971d and from `make sensitivity` and `make output-sweep` at commit a0a8d40, with the same circuit. They are given once, in the datasheet (Sensitivity and Output) and the README. The model agrees with the transistors at 24 GHz, tt, but not at 30 GHz, so model_agreement_30 is not met and stands in signoff/pending. The fitted figures at each corner (free-running frequency, edge time and steering factor) and the model bench's run time are printed in each run's log, and none is recorded here for this circuit. The latch_load_slip fault, which the model sees through model_curve, is described with the CI run's faults in the README.
 
 ## Limits of the model
 
-- One time constant serves all six latches. Under a 16 GHz clock of 50 mV per side at tt the drawn core's masters switch in 28 ps and its slaves, which also drive M1's vote and the long wires back to it, in 35 ps. A second time constant for the slaves, fitted to that ratio, moved the model's 30 GHz figure by less than the 0.25 dB step and was left out.
+- One time constant serves all six latches. Under a 16 GHz clock of 50 mV per side at tt the drawn core of commit c21ec9d (one-stage limiter, 1.2 mA clock followers) had its masters switching in 28 ps and its slaves, which also drive M1's vote and the long wires back to it, in 35 ps. A second time constant for the slaves, fitted to that ratio, moved the model's 30 GHz figure by less than the 0.25 dB step and was left out.
 - The steering factor is fitted on edge times under one clock at 16 GHz. The model's curve at other frequencies and amplitudes rests on the form of the equations.
-- Near the notch the model divides at lower amplitudes than the transistors (2.6 dB at 30 GHz, tt).
-- The follower's loss is taken in limiting at 4 GHz (0.99 at tt). Its small-signal AC loss is 0.87 at 1 GHz, and with its pole the model's clock at the bases meets the AC response of limiter_gain within 0.2 dB at 24 and 30 GHz, where the sensitivity is judged.
+- Near the notch the model divides at lower amplitudes than the transistors, by more than 3 dB at 30 GHz, tt, on the shipped circuit.
+- The follower's loss is taken in limiting at 4 GHz. On the circuit of commit c21ec9d it was 0.99 at tt and its small-signal AC loss 0.87 at 1 GHz, and with its pole the model's clock at the bases met the AC response of limiter_gain within 0.2 dB at 24 and 30 GHz, where the sensitivity is judged.
