@@ -57,7 +57,7 @@ The model_curve bench (`python3 benches/model.py --curve`, same cells) stops aft
 
 ## Results
 
-The model's figures for the shipped circuit, with the two-stage limiter and the 0.8 and 1.25 mA clock followers, come from the CI run of commit 1d4971d and from `make sensitivity` and `make output-sweep` at commit a0a8d40, with the same circuit. They are given once, in the datasheet (Sensitivity and Output) and the README. The model agrees with the transistors at 24 GHz, tt, but not at 30 GHz, so model_agreement_30 is not met and stands in signoff/pending. The fitted figures at each corner (free-running frequency, edge time and steering factor) and the model bench's run time are printed in each run's log, and none is recorded here for this circuit. The latch_load_slip fault, which the model sees through model_curve, is described with the CI run's faults in the README.
+The model's figures for the shipped circuit, with the two-stage limiter and the 0.8 and 1.25 mA clock followers, come from the CI run of commit 1d4971d and from `make sensitivity` and `make output-sweep` at commit a0a8d40, with the same circuit. They are given in the datasheet (Sensitivity and Output) and the README, and not repeated here. The model agrees with the transistors at 24 GHz, tt, but not at 30 GHz, so model_agreement_30 is not met and stands in signoff/pending. The fitted figures at each corner (free-running frequency, edge time and steering factor) and the model bench's run time are printed in each run's log, and none is recorded here for this circuit. The latch_load_slip fault, which the model sees through model_curve, is described with the CI run's faults in the README.
 
 ## Limits of the model
 
